@@ -1,0 +1,38 @@
+* bias_startup  Constant-gm bias start-up on a supply ramp and an enable toggle
+* ----------------------------------------------------------------------------
+* bias_startup.sp  Bias start-up from a supply ramp and en toggle
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply and enable
+* ----------------------------------------------------------------------------
+
+* vdd ramps from 0 over 10 us; en follows vdd, drops at 20 us and returns at 25 us
+vramp  supply 0 pwl(0 0 10u {vdd})
+rramp  supply vdd 10
+venable enable 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0 25u 0 25.1u {vdd})
+renable enable en 100
+
+* ----------------------------------------------------------------------------
+* Bias and consumer loads
+* ----------------------------------------------------------------------------
+
+xbias en ready reset out1 out2 out3 vdd 0 constant_gm_bias
+
+* consumers terminate each output in a diode nfet
+vsense1 out1 load1 0
+vsense2 out2 load2 0
+vsense3 out3 load3 0
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+tran 5n 35u 0 5n
+let ibias1 = i(vsense1)
+let ibias2 = i(vsense2)
+let ibias3 = i(vsense3)
+let supply_current = -i(vramp)
+wrdata bias_startup.txt ibias1 ibias2 ibias3 v(ready) v(reset) v(vdd) supply_current
+.endc
+.end

@@ -1,0 +1,35 @@
+* channel_tone  whole channel on transistors, 5 MHz tone at -3 dBFS
+
+* ----------------------------------------------------------------------------
+* Supplies, one a block, and enable
+* ----------------------------------------------------------------------------
+
+vsup_bias   vdd_bias   0  {vdd}
+vsup_first  vdd_first  0  {vdd}
+vsup_integ  vdd_integ  0  {vdd}
+vsup_quant  vdd_quant  0  {vdd}
+vsup_dac    vdd_dac    0  {vdd}
+
+ven   en_src  0  {vdd}
+ren   en_src  en 1k
+
+.include benches/lib/channel_fixture.spice
+
+.param tstop = {(nsettle + ncycles + 1) / fclk}
+.csparam tstopc = {tstop}
+
+* ----------------------------------------------------------------------------
+* Trim, then conversion from a settled bias
+* ----------------------------------------------------------------------------
+
+.control
+.include benches/lib/cc_trim.ctl
+
+save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
+let tfrom = tsettlec - 2 / fclkc
+tran 20p $&tstopc $&tfrom 100p
+let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
+wrdata tone_bits.txt bits v(xcore.v1) v(xcore.v2)
+wrdata tone_supply.txt vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
+.endc
+.end

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# channel_tone.py  Tone figures of the transistor-level channel
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from padprobe import measure
+
+FCLK = 120e6
+CYCLES = 512
+SETTLE = 240
+TONE = 21 * FCLK / CYCLES
+BAND = (3e6, 7e6)
+SUPPLIES = ("bias", "first", "integ", "quant", "dac")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    step = vdd / 36
+    echo = 3.5 * step * 10 ** (-3 / 20)
+    period = 1 / FCLK
+    start = SETTLE * period
+    stop = start + CYCLES * period
+
+    time, bit_sum, v1, v2 = measure.read_columns(folder / "tone_bits.txt", 4)
+    # sampled just before the next rising edge, after the latch has settled
+    codes = measure.sample_codes(time, bit_sum, start + 0.9 * period, period, CYCLES)
+
+    print(f"sqnr_db = {measure.inband_sqnr(codes, FCLK, TONE, *BAND):.3f}")
+    print(f"gain_db = {measure.tone_gain_db(codes, FCLK, TONE, step, echo):.3f}")
+    print(f"peak_8_12_db = {measure.band_peak_db(codes, FCLK, TONE, 8e6, 12e6):.3f}")
+    print(f"code_mean = {codes.mean():.4f}")
+    print(f"code_step_max = {abs(codes[1:] - codes[:-1]).max()}")
+
+    window = (time >= start) & (time <= stop)
+    print(f"v1_swing_mv = {1e3 * (v1[window].max() - v1[window].min()):.2f}")
+    print(f"v2_low_v = {v2[window].min():.4f}")
+    print(f"v2_high_v = {v2[window].max():.4f}")
+
+    columns = measure.read_columns(folder / "tone_supply.txt", 1 + len(SUPPLIES))
+    total = 0.0
+    for name, current in zip(SUPPLIES, columns[1:]):
+        drawn = -measure.mean_over(columns[0], current, start, stop)
+        total += drawn
+        print(f"i_{name}_ua = {1e6 * drawn:.2f}")
+    print(f"power_mw = {1e3 * vdd * total:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"channel_tone: {error}")

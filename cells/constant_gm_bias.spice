@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* constant_gm_bias.spice  Constant-gm bias with start-up and ready flag
+* ----------------------------------------------------------------------------
+
+.subckt constant_gm_bias en ready reset ibias1 ibias2 ibias3 vdd vss
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+
+* gm of XMn1 is set by Rs; about 2.5 uA a branch at typical
+XMn1         nbias   nbias   vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58 $ long L against supply and ro mismatch
+XMn2         pbias   nbias   ns      vss  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ K = 4
+XRs          ns      vss     vss  sky130_fd_pr__res_high_po_0p35 l=28
+XMp1         nbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58 $ 1:1 mirror
+XMp2         pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+
+XMout1       ibias1  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ 2x the core branch, 5 uA
+XMout2       ibias2  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58
+XMout3       ibias3  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+
+XMenbn       en_b    en      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMenbp       en_b    en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMoffp       pbias   en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58 $ mirrors off while en is low
+XMoffn       nbias   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* A weak pull-up holds kick high until the core's own copy of its current
+* pulls it low, so the zero-current state always leaves through XMkick. The
+* pull-up only conducts while en is high.
+XMpull       kick    en_b    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=20    ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ well under 1 uA
+XMsense      kick    nbias   vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58 $ copy of the core branch
+XMkoff       kick    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMkick       pbias   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+
+* ----------------------------------------------------------------------------
+* Ready detector
+* ----------------------------------------------------------------------------
+
+* A pfet copy of the core current, 5 % up, against a replica of the degenerated
+* branch. Below the operating point the replica sinks more than the copy, so
+* sense only rises once the core current is within about 4 % of its final
+* value. It is held low while the start-up kicks and while en is low.
+XMdetp       sense   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.2   l=2     ad=1.218   as=1.218   pd=8.98    ps=8.98 $ 1.05x
+XMdetn       sense   nbias   nd      vss  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ replica of XMn2
+XRd          nd      vss     vss  sky130_fd_pr__res_high_po_0p35 l=28
+XMdetk       sense   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMdete       sense   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+
+* first inverter is long to limit its crowbar current on the slow sense edge
+XMinv1n      reset   sense   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv1p      reset   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv2n      ready   reset   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv2p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+
+.ends constant_gm_bias

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* first_stage.spice  OTA1 with Rf and Cf on the virtual ground
+* ----------------------------------------------------------------------------
+
+* fb is OTA1's inverting input. The top cell ties it to vg, and the loop-gain
+* testbench breaks the loop there.
+.subckt first_stage vmain vg fb v1 ibias en reset vdd vss
+
+* ----------------------------------------------------------------------------
+* OTA1
+* ----------------------------------------------------------------------------
+
+xota     vmain  fb     v1     ibias  en     vdd    vss    folded_cascode_ota
+
+* ----------------------------------------------------------------------------
+* Feedback network
+* ----------------------------------------------------------------------------
+
+* Rf 50 kOhm
+XRf      v1     vg     vss    sky130_fd_pr__res_high_po_0p35  l=49.3
+
+* Cf 100 fF, top plate on vg so the bottom-plate load sits on the driven node
+XCf      vg     v1            sky130_fd_pr__cap_mim_m3_1      w=6.93 l=6.93
+
+* reset shorts Cf, lvt so that it still conducts at the top of the vmain
+* range at slow_cold
+XMreset  v1     reset  vg     vss    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Wiring
+* ----------------------------------------------------------------------------
+
+cwire_vg  vg  vss  15f    $ estimated wire load
+cwire_v1  v1  vss  20f    $ estimated wire load
+
+.ends first_stage

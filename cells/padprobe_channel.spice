@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* padprobe_channel.spice  Band-pass delta-sigma channel, top level
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Core with a supply pin a block
+* ----------------------------------------------------------------------------
+
+* The core keeps one supply pin a block so that testbenches can read each
+* block's current. The macro ties them all to vdd.
+.subckt padprobe_core vdd_bias vdd_first vdd_integ vdd_quant vdd_dac vss clk en
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 rcode0 rcode1 rcode2 rcode3 elem
++ dout1 dout2 dout3 dout4 dout5 dout6 dout7
+
+* bias and enable sequence
+xbias   en ready reset ibias1 ibias2 ibias3 vdd_bias vss  constant_gm_bias
+
+* first stage, element on its virtual ground
+xfirst  vmain elem elem v1 ibias1 en reset vdd_first vss  first_stage
+
+* integrator
+xinteg  v1 v2 vmid ibias2 reset en vdd_integ vss  integrator
+
+* quantizer, thermometer code straight to the DAC
+xquant  v2 clk en dout1 dout2 dout3 dout4 dout5 dout6 dout7
++       tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd_quant vss  flash_quantizer
+
+* feedback DAC, both taps
+xdac    dout1 dout2 dout3 dout4 dout5 dout6 dout7 tb1 tb2 tb3 tb4 tb5 tb6 tb7
++       en ibias3 vmain vcomp vdd_dac vss  string_dac
+
+* capacitance compensation into the virtual ground
+xcomp   vcomp elem ccode0 ccode1 ccode2 ccode3 ccode4 ccode5
++       rcode0 rcode1 rcode2 rcode3 vdd_dac vss  compensation_array
+
+* estimated wire loads, quantizer to DAC and DAC to first stage
+cwire_vmain  vmain  vss  20f
+cwire_vcomp  vcomp  vss  30f
+cwire_elem   elem   vss  40f
+cwire_t1     dout1  vss  15f
+cwire_t2     dout2  vss  15f
+cwire_t3     dout3  vss  15f
+cwire_t4     dout4  vss  15f
+cwire_t5     dout5  vss  15f
+cwire_t6     dout6  vss  15f
+cwire_t7     dout7  vss  15f
+cwire_tb1    tb1    vss  15f
+cwire_tb2    tb2    vss  15f
+cwire_tb3    tb3    vss  15f
+cwire_tb4    tb4    vss  15f
+cwire_tb5    tb5    vss  15f
+cwire_tb6    tb6    vss  15f
+cwire_tb7    tb7    vss  15f
+.ends padprobe_core
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+
+.subckt padprobe_channel vdd vss clk en ccode0 ccode1 ccode2 ccode3 ccode4 ccode5
++ rcode0 rcode1 rcode2 rcode3 elem dout1 dout2 dout3 dout4 dout5 dout6 dout7
+xcore  vdd vdd vdd vdd vdd vss clk en ccode0 ccode1 ccode2 ccode3 ccode4 ccode5
++      rcode0 rcode1 rcode2 rcode3 elem dout1 dout2 dout3 dout4 dout5 dout6 dout7
++      padprobe_core
+.ends padprobe_channel

@@ -1,0 +1,166 @@
+=============================
+padprobe channel design review
+=============================
+
+1. Findings
+===========
+
+The plan of the channel was reviewed before design by reviewers who had no
+part in it and got only the specification and the plan. Each finding below is
+a failing case worked through the plan, with its severity, the fix carried by
+the architecture, and the test or run that covers it. A finding whose part is
+not built yet names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - A first stage that integrates on Cf alone, followed by the integrator,
+       turns phase above resonance. The closed loop has poles at 10.4 MHz with
+       \|z\| of 1.22 (water) and 1.23 (gel) for every Cc code.
+     - Rf of 50 kOhm across Cf, so the element term is a band-pass in phase
+       with the direct path, and a zero (R3 with C2) in the integrator.
+     - Transistors: ``channel_tone`` prints ``peak_8_12_db``, the largest bin
+       from 8 to 12 MHz over the median bin there (row ``no_tone_8_12``).
+       The model's pole-radius check (trimmed code -2 to +1, both fits, every
+       corner, below 0.95) comes with the model, which is not built yet.
+   * - 2
+     - high
+     - vcomp taken straight from a 60 uA string has a 7 to 8 kOhm source, so
+       its time constant into Cc is 9 to 25 ns against 2 ns on vmain and v1
+       jumps up to 1.28 V a DAC step.
+     - vcomp is buffered (output resistance at most 300 Ohm). vmain has a
+       2 ns filter from a source of at most 2.5 kOhm. Rc trims vcomp's time
+       constant to vmain's.
+     - ``dac_settle``: both taps within 1 % in 6 ns for a 7-code step with
+       Cc at full scale, time constants printed, every corner (slow_cold
+       binds). ``channel_tone`` prints the largest code step of the record
+       and the swing of v1.
+   * - 3
+     - high
+     - A Cc code far above Cs rails the loop, and the constant bitstream has
+       no in-band noise, so a trim that ranks by in-band noise lands on it.
+     - Records with 8 consecutive end codes, a mean outside 3.5 +- 1, or
+       too few levels are rejected before ranking (see case 15 for the level
+       rule).
+     - Part not built yet: the trim procedure and ``trim_model``.
+   * - 4
+     - medium
+     - The stable window of Cc (about Cs - 0.3 pF to Cs + Cf) is narrower
+       than a coarse step of 8 codes.
+     - Coarse step of 4 codes, then the 8 codes around the best.
+     - Part not built yet: ``trim_model`` sweeps Cs from 1.2 to 3.0 pF in
+       20 fF steps at every corner.
+   * - 5
+     - high
+     - Without a DC path at vg, a supply still ramping when reset opens, or
+       a 40 mV supply step, leaves the loop railed.
+     - Rf across Cf gives vg its DC path.
+     - ``make startup``: the channel with vdd ramped from 0 over 100 us and
+       en tied to vdd, then the tone, and a 40 mV supply step mid-run. The
+       run is long, so it is a make target and its result is recorded in
+       ``doc/runs/channel_startup.txt``.
+   * - 6
+     - medium
+     - OTA1's open-loop gain is only 34 to 36 dB, so its loop gain at 5 MHz
+       is about 4 and the first stage falls short of its ideal gain.
+     - R2 of at least 100 kOhm. The model takes the first stage's real
+       closed-loop response from a block simulation.
+     - ``ota1_loop`` prints the loop gain at 5 MHz beside both phase margins.
+       The model and ``model_agreement`` are not built yet.
+   * - 7
+     - medium
+     - The noise budget used one noise gain of 2.25. The real factor from
+       OTA1's input to the echo is 4.3 at 3 MHz, 1.5 at resonance and 6.3 at
+       7 MHz.
+     - Every source is referred through its own gain, and the model injects
+       each noise where it arises.
+     - ``ota1_noise`` (schematic .noise, every corner). The model comparison
+       within 1 dB at fast_hot comes with the model, not built yet.
+   * - 8
+     - medium
+     - Seven StrongARM comparators at 120 MHz take 0.28 to 0.35 mW, above the
+       first power line.
+     - Power re-budgeted to 1.10 mW in all.
+     - Row ``power`` from ``channel_tone``, which also prints each block's
+       supply current (the core has a supply pin a block).
+   * - 9
+     - medium
+     - Standard TGs at slow_cold cannot pass the ends of the vcomp range.
+     - lvt TGs with at most 1 kOhm on every tap they pass.
+     - ``dac_settle`` prints ``tg_ron_max_ohm`` at every corner (row
+       ``dac_tg_ron``).
+   * - 10
+     - medium
+     - vg follows vdd/2 while the foil is at vss, so supply ripple in band
+       reaches the element as an echo of half its amplitude.
+     - The datasheet states the in-band ripple limit (about 1 mV peak).
+     - Not built yet: the ripple runs on the model and on transistors, and
+       the datasheet.
+   * - 11
+     - medium
+     - The coefficients that stay stable over trim residue, delay, DAC time
+       constant and both fits give a linear SQNR of only 47.5 dB (water) and
+       49.8 dB (gel) at full scale.
+     - None that eases a row. The model trades coefficients against
+       robustness.
+     - Not built yet: ``dynamic_range`` and ``dynamic_range_gel`` on the
+       model at every corner.
+   * - 12
+     - medium
+     - A whole-channel transient of about 250 transistors takes 8 to 15
+       minutes a corner, which breaks the CI target if corners run in turn.
+     - Corners run side by side, the channel starts from a settled bias and
+       only the measured nodes are saved.
+     - ``.ci/run`` prints its wall time at the end of every run.
+   * - 13
+     - medium
+     - Recovery from an input above full scale could not be settled by hand.
+     - Overload recovery is shown, not assumed.
+     - Not built yet: a channel run with a burst 6 dB above full scale, then
+       an idle input, back to normal codes within 64 cycles.
+   * - 14
+     - high
+     - Rc held at one code while Cc is searched leaves the compensation lag
+       at R times Cc. A lag matched at Cc = 2 pF is 0.8 ns late at 3.0 pF and
+       0.64 ns early at 1.2 pF, against 0.1 ns allowed, so the right Cc code
+       can be rejected as noisy before Rc is searched.
+     - During the Cc search, Rc follows each Cc code so that the series
+       resistance times Cc stays constant. The model computes the vcomp lag
+       from that product.
+     - Part not built yet: the trim procedure, the model and ``trim_model``.
+       The rule is part of the trim procedure's description in
+       ``signoff/pending``.
+   * - 15
+     - medium
+     - An idle, well-compensated channel toggles between codes 3 and 4, and
+       v2 moves too little to reach a third level. A rule that rejects
+       records with fewer than three levels throws the best code away.
+     - A two-level record is rejected only if it holds an end code (0 or 7)
+       or its levels are not adjacent. The exhaustive reference search
+       applies no rejection rule that could hide a good code.
+     - Part not built yet: the trim procedure and ``trim_model``. The rule is
+       part of the trim procedure's description in ``signoff/pending``.
+   * - 16
+     - high
+     - The reset switches open once the bias is up, but nothing told them
+       so. Driven from en alone they open with the OTAs unbiased and the loop
+       starts from an arbitrary state.
+     - constant_gm_bias has a bias-ready detector whose outputs ``ready``
+       and ``reset`` drive the reset switches of the first stage and the
+       integrator.
+     - ``bias_startup`` prints the time to ``ready``. ``make enable`` runs
+       the channel through en low, en high and the tone, and records the
+       result in ``doc/runs/channel_enable.txt``.
+
+The review also found sound: the compensation tap's direction and doubled
+step, the element's resonance and Q for both fits, the effect of a bubble in
+the thermometer code, the DAC code at reset release, Cc's span at the low
+MIM corner, OTA1's and OTA2's reach within their currents, and the area.
