@@ -6,7 +6,7 @@ CONFIG  := signoff/padprobe.toml
 CORNER  ?= typical
 PYTHON  ?= python3
 
-.PHONY: all tone test signoff bench startup enable ci clean
+.PHONY: all tone test signoff bench startup ci clean
 
 all: test
 
@@ -25,12 +25,9 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# long channel runs, recorded in doc/runs
+# supply ramp and step, about four hours of one core, recorded in doc/runs
 startup:
-	$(PYTHON) scripts/record_run.py channel_startup typical doc/runs/channel_startup.txt
-
-enable:
-	$(PYTHON) scripts/record_run.py channel_enable typical doc/runs/channel_enable.txt
+	$(PYTHON) scripts/record_run.py channel_startup $(CORNER) doc/runs/channel_startup_$(CORNER).txt
 
 ci:
 	bash .ci/run

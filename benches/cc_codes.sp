@@ -3,7 +3,7 @@
 * cc_codes.sp  Compensation array capacitance at every code
 * ----------------------------------------------------------------------------
 
-.param rdesign = 6
+.param rdesign = 7
 
 * ----------------------------------------------------------------------------
 * Array under test

@@ -4,13 +4,16 @@
 * Supplies, one a block, and enable
 * ----------------------------------------------------------------------------
 
+* en rises at 100 ns, so every run starts from the channel's own enable
+* sequence: bias start-up, ready, then the reset switches open.
+
 vsup_bias   vdd_bias   0  {vdd}
 vsup_first  vdd_first  0  {vdd}
 vsup_integ  vdd_integ  0  {vdd}
 vsup_quant  vdd_quant  0  {vdd}
 vsup_dac    vdd_dac    0  {vdd}
 
-ven   en_src  0  {vdd}
+ven   en_src  0  pwl(0 0 100n 0 101n {vdd})
 ren   en_src  en 1k
 
 .include benches/lib/channel_fixture.spice
@@ -19,17 +22,16 @@ ren   en_src  en 1k
 .csparam tstopc = {tstop}
 
 * ----------------------------------------------------------------------------
-* Trim, then conversion from a settled bias
+* Trim, then enable and conversion
 * ----------------------------------------------------------------------------
 
 .control
 .include benches/lib/cc_trim.ctl
 
-save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
-let tfrom = tsettlec - 2 / fclkc
-tran 20p $&tstopc $&tfrom 100p
+save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 xcore.ready vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
+tran 20p $&tstopc 0 100p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
-wrdata tone_bits.txt bits v(xcore.v1) v(xcore.v2)
+wrdata tone_bits.txt bits v(xcore.v1) v(xcore.v2) v(xcore.ready)
 wrdata tone_supply.txt vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
 .endc
 .end

@@ -8,7 +8,7 @@
 .include benches/lib/element.spice
 
 * Rc at the array's design code
-.param rdesign = 6
+.param rdesign = 7
 
 * ----------------------------------------------------------------------------
 * Supply, bias and controls

@@ -9,7 +9,7 @@
 
 * Cc at code 32, Rc at the array's design code
 .param ccode   = 32
-.param rdesign = 6
+.param rdesign = 7
 
 * ----------------------------------------------------------------------------
 * Supply, bias and controls

@@ -93,8 +93,8 @@ string and recovered through its 25.6 kOhm. The switches were made smaller
 (8/16 um on vmain, 6/12 um on vcomp), which trades the TG on-resistance at
 slow_cold against the time constant.
 
-3.3 vcomp buffer gain of 0.8
-----------------------------
+3.3 First vcomp follower with a gain of 0.8
+-------------------------------------------
 
 The vcomp follower first had its input pfet's body on vdd, and the body
 effect gave a gain of 0.8. The input pfet now sits in its own well, tied to
@@ -113,4 +113,133 @@ near mid-rail, where a TG is weakest.
 Every analysis in an ngspice control section opens a plot of its own, and a
 vector made with a plain let stays in the plot where it was made. Loops that
 collect results across analyses keep them in the const plot, and name the
+
+3.6 Second DAC: buffered taps still too slow
+--------------------------------------------
+
+The second string_dac buffered both taps with the same two-stage class-AB
+amplifier and drove vmain through 1.9 kOhm into 100 fF. vmain's time constant
+was 2.8 ns and vcomp's 5.9 ns at Cc code 32 (dac_settle, typical). OTA1's
+input is not bootstrapped while OTA1 slews, so vmain sees about 0.37 pF, and
+every code change sags the string by 20 to 40 mV for 3 to 4 ns as the
+selected node is recharged through its 6 kOhm. The two taps could not be
+matched within 0.1 ns at any corner, and section 4.2 shows that equal time
+constants are the wrong target in any case.
+
+3.7 vmain taken from vcomp by a divider
+---------------------------------------
+
+vmain is now a resistive divider from vcomp (10.0 kOhm to vmain, 16.7 kOhm
+to vss, 24.8 kOhm to vdd, 5 kOhm Thevenin) with a MIM cap on vmain. The step
+gain is exactly 1/2 by the resistor ratio, and vmain repeats vcomp's actual
+waveform, slewing included, so that the cancellation of section 4.2 no longer
+depends on matching two amplifiers. The divider's time constant must be half
+of Rc Cc at the trimmed code. OTA1's input capacitance is part of it and is
+not known well enough by hand, so the design Rc code was chosen by the
+channel itself (``channel_tone``, typical, schematic, Cc code 31): Rc code 5
+gave 32.1 dB, 7 gave 42.4 dB, 9 gave 38.6 dB, 11 gave 33.4 dB and 15 gave
+17.7 dB. The design Rc code is 7. The vmain tap switches and the vmain amplifier are gone. vmain's source
+resistance is 5 kOhm, so its noise is about 9 nV/rtHz plus half of vcomp's,
+above the 7 nV/rtHz of the noise budget. The noise budget is the model's to
+judge and is not a transistor row.
+
+3.8 Switch resistance against settling
+--------------------------------------
+
+TG pairs that meet 1 kOhm at slow_cold mid-rail are 4 to 8 times wider than
+the 2/2 um pairs used, and their junction charge lengthens the string's
+recovery after every code change. With buffered taps the pairs drive only a
+gate, so the resistance sets no time constant of its own. The row
+``dac_tg_ron`` stays unmet and listed.
+
 analysed source through a shell variable (``alter vcal$bit``).
+
+4. Whole channel
+================
+
+4.1 Loop oscillation near 10 MHz with the first DAC
+---------------------------------------------------
+
+The first whole-channel run (``channel_tone``, typical, schematic) gave an
+in-band SQNR of 18.7 dB, with codes jumping between 0 and 7 and v2 beyond
+both rails. vmain crept to each new level over 8 ns or more, because its
+source was the 25.6 kOhm string and a TG pair into about 0.35 pF, while vcomp
+stepped within about 1 ns but by only 53 to 91 mV a code. Each code change
+then left a large uncancelled charge on vg, which Cf (100 fF) turns into a
+v1 pulse 20 times the charge error per pF. The DAC was rebuilt with both taps
+buffered (section 3 of ``cells/string_dac.spice``).
+
+4.2 Compensation lag must be twice vmain's time constant
+--------------------------------------------------------
+
+With an ideal stand-in DAC (scratch runs only, never part of the product)
+and vmain's time constant equal to Rc Cc, the channel still reached only 31.8
+to 36.9 dB over Cc codes 29 to 35. The cancellation does not ask for equal
+time constants. The charge on Cc is Cc (vx - vg), where vx is Cc's bottom
+plate. For Cc = Cs the charge must equal Cs vg at every instant, so vx must
+be exactly twice vg. With a fast vcomp step of 2 dV into Rc and vg following
+vmain with a single pole tau_main, vx = 2 vg holds only when
+
+    Rc Cc = 2 tau_main,
+
+where Rc is the whole series resistance (buffer output, Rc segments and bit
+switches). A loop simulation with ideal blocks gives 46.4 dB at -3 dBFS with
+Rc Cc = 2 tau_main, 45.5 dB at 1.8 tau_main, 40.2 dB at 2.2 tau_main, and
+22.7 dB at tau_main. The vmain filter is sized to this rule for the trimmed
+code at Cs = 2 pF, and it is the reason that Rc must follow Cc in the trim
+(design review, case 14).
+
+5. Integrator and quantizer
+===========================
+
+5.1 nfet comparator pair at 0.54 V common mode
+----------------------------------------------
+
+An nfet_01v8_lvt input pair cannot decide at 0.54 V common mode at
+slow_cold: its threshold is 0.67 V at L = 0.15 um and it carries only
+0.3 uA/um at 0.54 V. The StrongARM uses a pfet_01v8_lvt pair (1.7 uA/um at
+0.54 V source-gate voltage).
+
+5.2 Hysteresis from the SR latch
+--------------------------------
+
+The NAND SR latch first sat directly on the StrongARM's latch nodes and
+loaded them unequally according to its state, so the comparator kept its
+old decision against a 1 mV input. Equal inverters between the latch nodes
+and the SR latch removed the hysteresis (below 0.3 mV).
+
+5.3 Kickback of seven comparators on v2
+---------------------------------------
+
+The seven comparators kick v2 together. With v2 driven through 2 kOhm the
+thresholds moved by -60 to -240 mV. An 11 kOhm resistor in series with each
+input gate keeps the kick on the gates as common mode, so the thresholds now
+move together by -23 to -37 mV at typical (-7 to -21 at slow_cold, -51 to
+-63 at fast_hot) and the integrator absorbs the shift. The spread between
+comparators is 12 to 14 mV, and the resistors add about 0.4 ns of input lag.
+
+5.4 Decision time at slow_cold
+------------------------------
+
+The comparator decides in 0.71 to 0.76 ns at typical but 1.29 ns at
+slow_cold with 1 mV at 0.81 V common mode, against the 1 ns timing budget.
+Input pairs of 8, 12 and 16 um, lvt cross-coupled nfets, a 10 um tail and
+3 um cross pfets did not reach 1 ns. The limit is the pfet pair's current at
+0.54 V source-gate voltage and 0 C. Row ``comparator_decision`` stays
+listed.
+
+5.5 Miller OTA polarity and current
+-----------------------------------
+
+The first miller_ota had its mirror diode on the wrong side, which made the
+integrator's loop gain negative, and its short-channel sink mirror carried
+75 uA instead of 55 uA. The pair's drains were swapped and the sink was
+narrowed from 22 to 16 um.
+
+5.6 Testbench artefacts
+-----------------------
+
+The first decision of a comparator run can repeat the latch state left by
+the operating point, so the decision-time script skips the first two
+decisions. A 1 kH loop-break inductor loaded OTA2's output at 10 Hz and hid
+its DC gain, so the inductor is 1e9 H.

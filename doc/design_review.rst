@@ -65,8 +65,9 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - Rf across Cf gives vg its DC path.
      - ``make startup``: the channel with vdd ramped from 0 over 100 us and
        en tied to vdd, then the tone, and a 40 mV supply step mid-run. The
-       run is long, so it is a make target and its result is recorded in
-       ``doc/runs/channel_startup.txt``.
+       run takes about four hours of one core, so it is a make target whose
+       result is recorded in ``doc/runs``. It has not been run yet and
+       stands in ``signoff/pending``.
    * - 6
      - medium
      - OTA1's open-loop gain is only 34 to 36 dB, so its loop gain at 5 MHz
@@ -156,9 +157,10 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - constant_gm_bias has a bias-ready detector whose outputs ``ready``
        and ``reset`` drive the reset switches of the first stage and the
        integrator.
-     - ``bias_startup`` prints the time to ``ready``. ``make enable`` runs
-       the channel through en low, en high and the tone, and records the
-       result in ``doc/runs/channel_enable.txt``.
+     - ``channel_tone`` starts every run with en low, raises it at 100 ns,
+       prints the time to ``ready`` and fails if ready rises after the
+       record has started. Its tone rows are then the enable sequence's
+       result at every corner.
 
 The review also found sound: the compensation tap's direction and doubled
 step, the element's resonance and Q for both fits, the effect of a bubble in

@@ -206,6 +206,35 @@ def capacitor_codes(caps):
 
 
 # ----------------------------------------------------------------------------
+# Converter levels
+# ----------------------------------------------------------------------------
+
+def step_error(levels, nominal):
+    """Worst relative error of the steps between consecutive levels against nominal.
+
+    nominal is one step for every step, or one step for each step in turn.
+    """
+    steps = np.diff(_array(levels, "levels"))
+    if np.ndim(nominal) == 0:
+        nominal = np.full(steps.size, _array([nominal, nominal], "nominal step")[0])
+    nominal = _array(nominal, "nominal steps", minimum=1)
+    if nominal.size != steps.size:
+        raise MeasureError(f"{steps.size} steps against {nominal.size} nominal steps")
+    if np.any(nominal == 0):
+        raise MeasureError("a nominal step is zero")
+    return float(np.max(np.abs(steps / nominal - 1)))
+
+
+def level_error(levels, targets):
+    """Worst absolute difference between levels and their targets."""
+    levels = _array(levels, "levels", minimum=1)
+    targets = _array(targets, "targets", minimum=1)
+    if levels.size != targets.size:
+        raise MeasureError(f"{levels.size} levels against {targets.size} targets")
+    return float(np.max(np.abs(levels - targets)))
+
+
+# ----------------------------------------------------------------------------
 # Bitstream and spectrum
 # ----------------------------------------------------------------------------
 

@@ -26,7 +26,7 @@ def main():
         sys.exit("usage: tone_spectrum.py RUN_FOLDER PNG")
     folder, picture = Path(sys.argv[1]), Path(sys.argv[2])
     period = 1 / FCLK
-    time, bit_sum, _, _ = measure.read_columns(folder / "tone_bits.txt", 4)
+    time, bit_sum, _, _, _ = measure.read_columns(folder / "tone_bits.txt", 5)
     codes = measure.sample_codes(time, bit_sum, (SETTLE + 0.9) * period, period, CYCLES)
     sqnr = measure.inband_sqnr(codes, FCLK, TONE, 3e6, 7e6)
 

@@ -203,6 +203,51 @@ def test_mean_over_known_answer():
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
+# Converter levels
+# ----------------------------------------------------------------------------
+
+def test_step_error_known_answer():
+    # steps of 50, 51 and 48.5 mV against 50 mV: worst is 3 %
+    levels = [0.7, 0.75, 0.801, 0.8495]
+    assert measure.step_error(levels, 0.05) == pytest.approx(0.03)
+
+
+def test_step_error_takes_worst_in_either_order():
+    small = [0.0, 1.0, 2.1, 3.0]
+    assert measure.step_error(small, 1.0) == pytest.approx(0.1)
+    assert measure.step_error(small[::-1], -1.0) == pytest.approx(0.1)
+    # a falling staircase against a rising nominal is a sign error, not a pass
+    assert measure.step_error(small[::-1], 1.0) == pytest.approx(2.1)
+
+
+def test_step_error_against_each_nominal():
+    # a tap twice the other's steps, the second step 2 % short
+    main = [0.0, 0.05, 0.10]
+    comp = [0.0, 0.10, 0.198]
+    assert measure.step_error(comp, 2 * np.diff(main)) == pytest.approx(0.02)
+
+
+def test_step_error_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.step_error([0.1], 0.05)
+    with pytest.raises(MeasureError):
+        measure.step_error([0.1, float("nan"), 0.2], 0.05)
+    with pytest.raises(MeasureError):
+        measure.step_error([0.1, 0.15, 0.2], 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_error([0.1, 0.15, 0.2], [0.05, 0.05, 0.05])
+
+
+def test_level_error_known_answer_and_garbled():
+    assert measure.level_error([0.9, 1.02, 0.97], [0.9, 1.0, 1.0]) == pytest.approx(0.03)
+    assert measure.level_error([0.97, 1.02, 0.9], [1.0, 1.0, 0.9]) == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        measure.level_error([0.9, 1.0], [0.9])
+    with pytest.raises(MeasureError):
+        measure.level_error([0.9, "x"], [0.9, 1.0])
+
+
+# ----------------------------------------------------------------------------
 
 def test_capacitor_codes_ideal_array():
     caps = 0.1e-12 + 60e-15 * np.arange(64)

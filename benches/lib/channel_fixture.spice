@@ -13,7 +13,7 @@
 .param aecho   = {3.5 * step * pwr(10, -3 / 20)}
 .param tsettle = {nsettle / fclk}
 .param cs_elem = 2p
-.param rcode   = 6
+.param rcode   = 7
 
 .csparam vddc     = {vdd}
 .csparam fclkc    = {fclk}

@@ -1,42 +1,56 @@
 # ----------------------------------------------------------------------------
-# dac_settle.py  DAC tap settling, time constants and switch resistance
+# dac_settle.py  DAC settling, static steps, switch resistance and current
 # ----------------------------------------------------------------------------
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from padprobe import measure  # noqa: E402
 
-# step edges, as in dac_settle.sp
-STEP_UP = 10e-9
-STEP_DOWN = 210e-9
+# code changes in dac_settle.sp: 3 to 4, 4 to 3, then 0 to 7 and 7 to 0
+STEPS = [60e-9, 120e-9, 240e-9, 300e-9]
+WINDOW = 60e-9
 TOLERANCE = 0.01
+
+# code 3 before the first step, clear of the start-up
+CURRENT_FROM, CURRENT_TO = 30e-9, 58e-9
 
 
 def step_figures(time, values):
-    """Worst settling time and time constant over the up and down steps."""
-    rising = time < STEP_DOWN
-    falling = time >= STEP_DOWN - 1e-9
-    windows = [(time[rising], values[rising], STEP_UP), (time[falling], values[falling], STEP_DOWN)]
-    settle = max(measure.settling_time(t, v, start, TOLERANCE) for t, v, start in windows)
-    tau = max(measure.time_constant(t, v, start) for t, v, start in windows)
-    return settle, tau
+    """Worst settling time and time constant over the four code steps."""
+    settle, tau = [], []
+    for start in STEPS:
+        inside = (time >= start - 1e-9) & (time < start + WINDOW - 0.5e-9)
+        settle.append(measure.settling_time(time[inside], values[inside], start, TOLERANCE))
+        tau.append(measure.time_constant(time[inside], values[inside], start))
+    return max(settle), max(tau)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        time, vmain, vcomp = measure.read_columns(folder / "dac_settle.txt", 3)
+        time, vmain, vcomp, current = measure.read_columns(folder / "dac_settle.txt", 4)
         settle_main, tau_main = step_figures(time, vmain)
         settle_comp, tau_comp = step_figures(time, vcomp)
+        i_dac = measure.mean_over(time, current, CURRENT_FROM, CURRENT_TO)
 
-        codes, ron_main, ron_comp = measure.read_columns(folder / "dac_ron.txt", 3)
+        time, _, vcomp_trim = measure.read_columns(folder / "dac_trim.txt", 3)
+        _, tau_comp_trim = step_figures(time, vcomp_trim)
+
+        codes, level_main, level_comp, ron_comp, supply = measure.read_columns(
+            folder / "dac_static.txt", 5)
         if codes.size != 8:
-            raise measure.MeasureError(f"expected 8 codes of switch resistance, found {codes.size}")
-        if min(ron_main.min(), ron_comp.min()) <= 0:
+            raise measure.MeasureError(f"expected 8 static codes, found {codes.size}")
+        if ron_comp.min() <= 0:
             raise measure.MeasureError("a switch resistance is not positive")
+        vdd = supply[0]
+        step_main = measure.step_error(level_main, vdd / 36)
+        step_comp = measure.step_error(level_comp, 2 * np.diff(level_main))
+        level_main_error = measure.level_error(level_main, vdd * (0.5 + (codes - 3.5) / 36))
     except measure.MeasureError as error:
         print(f"dac_settle: {error}", file=sys.stderr)
         return 1
@@ -45,9 +59,12 @@ def main():
     print(f"settle_comp_ns = {settle_comp * 1e9:.4f}")
     print(f"tau_main_ns = {tau_main * 1e9:.4f}")
     print(f"tau_comp_ns = {tau_comp * 1e9:.4f}")
-    print(f"tg_ron_main_ohm = {ron_main.max():.1f}")
-    print(f"tg_ron_comp_ohm = {ron_comp.max():.1f}")
-    print(f"tg_ron_max_ohm = {max(ron_main.max(), ron_comp.max()):.1f}")
+    print(f"tau_comp_trim_ns = {tau_comp_trim * 1e9:.4f}")
+    print(f"step_main_err_pct = {step_main * 100:.3f}")
+    print(f"step_comp_err_pct = {step_comp * 100:.3f}")
+    print(f"level_main_err_mv = {level_main_error * 1e3:.2f}")
+    print(f"i_dac_ua = {i_dac * 1e6:.2f}")
+    print(f"tg_ron_max_ohm = {ron_comp.max():.1f}")
     return 0
 
 
