@@ -28,6 +28,9 @@ xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* Gear integration, because trapezoidal steps ring on the diode loads at
+* slow_cold and leave the sampled current alternating by 4 %.
+option method=gear
 tran 5n 35u 0 5n
 let ibias1 = i(vsense1)
 let ibias2 = i(vsense2)

@@ -243,3 +243,15 @@ The first decision of a comparator run can repeat the latch state left by
 the operating point, so the decision-time script skips the first two
 decisions. A 1 kH loop-break inductor loaded OTA2's output at 10 Hz and hid
 its DC gain, so the inductor is 1e9 H.
+
+6. Testbenches
+==============
+
+6.1 Trapezoidal ringing in bias_startup
+---------------------------------------
+
+At slow_cold the sampled output current of ``bias_startup`` alternated
+between 4.06 and 4.23 uA from one 5 ns step to the next, a numerical ringing
+of trapezoidal integration on the diode loads, and the settling measure
+refused the record as still moving. The testbench integrates with Gear, and
+the current is flat at 4.148 uA.

@@ -36,9 +36,11 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - vcomp taken straight from a 60 uA string has a 7 to 8 kOhm source, so
        its time constant into Cc is 9 to 25 ns against 2 ns on vmain and v1
        jumps up to 1.28 V a DAC step.
-     - vcomp is buffered (output resistance at most 300 Ohm). vmain has a
-       2 ns filter from a source of at most 2.5 kOhm. Rc trims vcomp's time
-       constant to vmain's.
+     - vcomp is buffered by a class-AB amplifier. vmain is divided from
+       vcomp (step gain 1/2, 5 kOhm source), so it repeats vcomp's waveform,
+       and the divider's time constant is half of Rc Cc, which is the
+       cancellation condition (design notes, section 4.2). The review's
+       2.5 kOhm vmain source is not met.
      - ``dac_settle``: both taps within 1 % in 6 ns for a 7-code step with
        Cc at full scale, time constants printed, every corner (slow_cold
        binds). ``channel_tone`` prints the largest code step of the record

@@ -12,7 +12,7 @@ from padprobe import measure  # noqa: E402
 # bench timing, as in bias_startup.sp
 RAMP_END = 10e-6
 ENABLE_LOW = 20e-6
-ENABLE_HIGH = 25.1e-6
+ENABLE_HIGH = 25.0e-6
 
 
 def main():

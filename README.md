@@ -32,7 +32,53 @@ loop at 120 MHz.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/padprobe.toml` on
+schematic netlists with junction areas and estimated wire loads, at the
+typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
+1.98 V, 85 C) corners. Each figure is the worst over the corners, and the
+corner that gave it is named. bias_startup was rerun with `signoff sim` at all
+three corners after its testbench moved to Gear integration (design notes,
+section 6.1). Nothing is drawn or extracted yet, and the behavioural model is
+not built, so the model rows are not measured.
+
+| Row | Bench | Limit | Worst | Corner | Status |
+|---|---|---|---|---|---|
+| ota1_noise | ota1_noise | <= 8 nV/rtHz | 8.61 | fast_hot | missed (7.33 at typical) |
+| ota1_phase_margin | ota1_loop | >= 55 deg | 99.8 | fast_hot | met |
+| ota1_phase_margin_light | ota1_loop | >= 55 deg | 60.0 | slow_cold | met |
+| ota2_phase_margin | ota2_loop | >= 55 deg | 69.3 | fast_hot | met |
+| comparator_offset | comparator_offset | sigma <= 12 mV | 7.32 | typical, 30 samples | met |
+| bias_startup | bias_startup | <= 5 us | 0.172 | slow_cold | met |
+| cc_dnl | cc_codes | <= 0.5 LSB | 0.063 | slow_cold | met on the schematic only |
+| cc_monotonic | cc_codes | 1 | 1 | all | met on the schematic only |
+| cc_span_low | cc_codes | <= 1.2 pF | 0.0001 | fast_hot | met on the schematic only |
+| cc_span_high | cc_codes | >= 3.0 pF | 3.40 | fast_hot | met on the schematic only |
+| tone_typical | channel_tone | >= 40 dB | 42.4 | typical | met |
+| tone_corners | channel_tone | >= 34 dB | 20.8 | slow_cold | missed (35.2 at fast_hot) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.93 | fast_hot | met |
+| power | channel_tone | <= 1.2 mW | 1.066 | typical | met |
+| dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | not measured, model not built |
+| trim_accuracy | trim_model | <= 1 LSB | | | not measured, trim not built |
+| model_agreement | model_agreement | <= 3 dB | | | not measured, model not built |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 31.9 | typical | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 20.3 | slow_cold | missed |
+| dac_step_main (project) | dac_settle | <= 3 % | 3.50 | slow_cold | missed |
+| dac_step_comp (project) | dac_settle | <= 3 % | 0.037 | slow_cold | met |
+| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 16 043 | slow_cold | missed |
+| comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | missed |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 7.8 | slow_cold | met |
+
+The verdict of that run was SIGNOFF FAIL, because bias_startup could not be
+measured at slow_cold and dac_step_main was not yet listed. Both are mended
+(the first by the testbench, the second by its pending row), so the expected
+verdict is SIGNOFF OPEN. Every missed row and every part not built yet is in
+`signoff/pending` with its reason.
+
+The output spectrum of the typical run (channel_tone, typical, schematic,
+Cc code 31, Rc code 7) is shown below. The channel starts every run with en
+low, and ready rises 47 ns after en.
+
+![Output spectrum, channel_tone at typical](doc/figures/tone_spectrum_typical.png)
 
 ## 3. Use
 
