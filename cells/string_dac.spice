@@ -135,8 +135,8 @@ XMoffc     ac1    en     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15
 * vmain is taken from vcomp by a divider, so it repeats vcomp's waveform at
 * half its step, whatever the buffer's slewing, and the compensation charge
 * on Cc tracks vg exactly. Cancellation needs the divider's own time constant
-* to be half of Rc Cc (1/R1 = 1/R2 + 1/R3, so the step gain is 1/2, and
-* vdd R2 / (R2 + R3) puts code n at vdd (1/2 + (n - 3.5)/36)).
+* to be half of Rc Cc. 1/R1 = 1/R2 + 1/R3 makes the step gain 1/2, and the
+* three together put code n at vdd (1/2 + (n - 3.5)/36).
 XRd1       vcomp  vmain  vss    sky130_fd_pr__res_high_po_0p35 l=9.14              $ 10.0 kOhm, step gain 1/2
 XRd2       vmain  d0     vss    sky130_fd_pr__res_high_po_0p35 l=15.91             $ 16.7 kOhm
 XRd3       d1     vmain  vss    sky130_fd_pr__res_high_po_0p35 l=24.03             $ 24.8 kOhm, Thevenin 5 kOhm with the other two
@@ -148,9 +148,10 @@ XCd        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=9 l=9                     
 * vcomp buffer
 * ----------------------------------------------------------------------------
 
-* Same amplifier, driving Rc and Cc of the compensation array. A 0 to 7
-* step moves 2.6 pC through Rc, so the coupling that lifts the pull-down
-* gate is larger and slower than in the vmain buffer.
+* Unity-gain amplifier with a class-AB output, driving Rc and Cc of the
+* compensation array and the vmain divider. A 0 to 7 step moves 2.6 pC
+* through Rc, so the coupling that lifts the pull-down gate is large and
+* held by 300 kOhm for tens of nanoseconds.
 
 * input stage, 20 uA
 XMactail   act    ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 4 units

@@ -56,12 +56,13 @@ vmid pin, filtered far below 1 Hz, so the integrator works normally in band.
 1.6 Input-referred noise at fast_hot
 ------------------------------------
 
-``ota1_noise`` is 7.39 nV/rtHz at typical and 7.05 at slow_cold, but 8.64 at
-fast_hot, against the limit of 8. At fast_hot the 73.9 nV^2/Hz splits into Rf
-(26.3), the input pair (28.7), the nfet mirror (7.4) and the pfet sources
-(6.3). The kit's lvt model gives a channel noise of about 1.4 times 4kT/gm,
-and weak-inversion gm falls at 85 C. Three attempts are recorded in section 5.
-The row stays in ``signoff/pending``.
+``ota1_noise`` is 7.33 nV/rtHz at typical and 6.96 at slow_cold, but 8.61 at
+fast_hot, against the limit of 8 (signoff run, schematic). A breakdown of an
+earlier fast_hot run (74 nV^2/Hz in all) gave Rf 26.3, the input pair 28.7,
+the nfet mirror 7.4 and the pfet sources 6.3 nV^2/Hz. The kit's lvt model
+gives a channel noise of about 1.4 times 4kT/gm, and weak-inversion gm falls
+at 85 C. Three attempts are recorded in ``doc/attempts/ota1_noise_1.txt`` to
+``ota1_noise_3.txt``. The row stays in ``signoff/pending``.
 
 2. Bias
 =======

@@ -24,22 +24,21 @@ loop at 120 MHz.
       │          │ vmain       └──────────────┘    └────────────────┘  │
       │   ┌──────┴───────┐ vcomp  ┌───────────────────────┐            │
       └───┤ compensation │<───────┤ string_dac            │<───────────┘
-          │ Cc 6b, Rc 4b │        │ string, TGs, buffers  │
+          │ Cc 6b, Rc 4b │        │ string, TGs, buffer   │
           └──────────────┘        └───────────────────────┘
-   constant_gm_bias feeds OTA1, OTA2 and the DAC buffers, and its ready
+   constant_gm_bias feeds OTA1, OTA2 and the vcomp buffer, and its ready
    detector releases the reset switches; ccode[5:0], rcode[3:0], en are pins
 ```
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/padprobe.toml` on
-schematic netlists with junction areas and estimated wire loads, at the
-typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
-1.98 V, 85 C) corners. Each figure is the worst over the corners, and the
-corner that gave it is named. bias_startup was rerun with `signoff sim` at all
-three corners after its testbench moved to Gear integration (design notes,
-section 6.1). Nothing is drawn or extracted yet, and the behavioural model is
-not built, so the model rows are not measured.
+The figures below come from `signoff run signoff/padprobe.toml` in a fresh
+clone (the run that `.ci/run` makes), on schematic netlists with junction
+areas and estimated wire loads, at the typical (tt, 1.8 V, 27 C), slow_cold
+(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Each figure is the
+worst over the corners, and the corner that gave it is named. Nothing is
+drawn or extracted yet, and the behavioural model is not built, so the model
+rows are not measured.
 
 | Row | Bench | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
@@ -68,15 +67,14 @@ not built, so the model rows are not measured.
 | comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | missed |
 | no_tone_8_12 (project) | channel_tone | <= 12 dB | 7.8 | slow_cold | met |
 
-The verdict of that run was SIGNOFF FAIL, because bias_startup could not be
-measured at slow_cold and dac_step_main was not yet listed. Both are mended
-(the first by the testbench, the second by its pending row), so the expected
-verdict is SIGNOFF OPEN. Every missed row and every part not built yet is in
-`signoff/pending` with its reason.
+The verdict of that run is SIGNOFF OPEN: every missed row and every part
+not built yet is in `signoff/pending` with its reason, and nothing else
+failed. CI took 23 minutes on 8 cores.
 
 The output spectrum of the typical run (channel_tone, typical, schematic,
 Cc code 31, Rc code 7) is shown below. The channel starts every run with en
-low, and ready rises 47 ns after en.
+low, and ready rises 47 ns after en (73 ns at slow_cold, 35 ns at
+fast_hot).
 
 ![Output spectrum, channel_tone at typical](doc/figures/tone_spectrum_typical.png)
 
@@ -120,7 +118,7 @@ The project is organised as in the following table.
 | `padprobe/` | Measurement code (noise average, phase margin, settling, spectrum, SQNR, Cc DNL) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests and planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes and recorded attempts at missed limits |
+| `doc/` | Design review, design notes, recorded attempts at missed limits, and figures |
 | `scripts/` | Spectrum plot and the recorder of long runs |
 
 The design sources are cited by title and section: the transducer-as-resonator
