@@ -256,3 +256,18 @@ between 4.06 and 4.23 uA from one 5 ns step to the next, a numerical ringing
 of trapezoidal integration on the diode loads, and the settling measure
 refused the record as still moving. The testbench integrates with Gear, and
 the current is flat at 4.148 uA.
+
+7. Open at the corners
+======================
+
+7.1 Tone at slow_cold
+---------------------
+
+``channel_tone`` gives 42.4 dB at typical and 35.2 dB at fast_hot but 20.8 dB
+at slow_cold, where v2 reaches -0.07 V. The first suspect was the switch part
+of Rc (516 Ohm at slow_cold against 308 at typical), which would move Rc Cc
+away from twice the vmain divider's time constant. Runs at slow_cold with
+lower Rc codes rejected it: Rc code 3 gave 22.0 dB, code 5 gave 21.9 dB and
+code 7 gave 20.8 dB. The in-deck trim chose Cc code 26 at slow_cold, where
+the Cc unit is 70 fF and the rule (nearest Cs less one LSB) gives 27. The
+cause is not found yet, and row ``tone_corners`` stays listed.
