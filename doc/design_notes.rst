@@ -271,3 +271,14 @@ lower Rc codes rejected it: Rc code 3 gave 22.0 dB, code 5 gave 21.9 dB and
 code 7 gave 20.8 dB. The in-deck trim chose Cc code 26 at slow_cold, where
 the Cc unit is 70 fF and the rule (nearest Cs less one LSB) gives 27. The
 cause is not found yet, and row ``tone_corners`` stays listed.
+
+6.2 Whole-channel run of 30 minutes
+-----------------------------------
+
+The first ``channel_tone`` run took over 30 minutes of one core, against the
+8 to 15 minutes planned. The global ``reltol=1e-4`` doubled the Newton
+iterations and timepoints, and the trim copy of the compensation array adds
+about a quarter to every matrix load. reltol is back at ngspice's default,
+which halved the time of a 16-cycle test (28.9 s to 13.7 s), and the
+transient keeps a 100 ps maximum step. A channel run now takes 15 to 20
+minutes, and CI runs the three corners side by side.
