@@ -6,7 +6,7 @@ CONFIG  := signoff/padprobe.toml
 CORNER  ?= typical
 PYTHON  ?= python3
 
-.PHONY: all tone test signoff bench startup ci clean
+.PHONY: all tone test signoff bench startup overload ripple mismatch crossed layout ci clean
 
 all: test
 
@@ -28,6 +28,27 @@ signoff:
 # supply ramp and step, about four hours of one core, recorded in doc/runs
 startup:
 	$(PYTHON) scripts/record_run.py channel_startup $(CORNER) doc/runs/channel_startup_$(CORNER).txt
+
+# burst 6 dB above full scale, then idle: recovery in cycles
+overload:
+	$(PYTHON) scripts/record_run.py channel_overload $(CORNER) doc/runs/channel_overload_$(CORNER).txt
+
+# idle channel with 1 mV at 5 MHz on the supply
+ripple:
+	$(PYTHON) scripts/record_run.py channel_ripple $(CORNER) doc/runs/channel_ripple_$(CORNER).txt
+
+# the tone bench with three fixed-seed mismatch samples
+mismatch:
+	$(PYTHON) scripts/record_run.py channel_tone typical doc/runs/channel_tone_mismatch.txt --samples 3
+
+# block benches at the crossed corners, recorded in doc/runs
+crossed:
+	$(PYTHON) scripts/crossed_corners.py
+
+# the compensation array's GDS, drawn with the klayout module of $PYTHON_EXE
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/compensation_array.py build/gds/compensation_array.gds
 
 ci:
 	bash .ci/run

@@ -20,6 +20,8 @@ ren   vdd_bias  en  1k
 
 .include benches/lib/channel_fixture.spice
 
+vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
+
 .param tstop = {108u + (ncycles + 1) / fclk}
 .csparam tstopc = {tstop}
 
@@ -28,7 +30,7 @@ ren   vdd_bias  en  1k
 * ----------------------------------------------------------------------------
 
 .control
-.include benches/lib/cc_trim.ctl
+.include benches/lib/trim.ctl
 
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7
 tran 20p $&tstopc 101u 100p

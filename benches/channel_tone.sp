@@ -18,6 +18,8 @@ ren   en_src  en 1k
 
 .include benches/lib/channel_fixture.spice
 
+vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
+
 .param tstop = {(nsettle + ncycles + 1) / fclk}
 .csparam tstopc = {tstop}
 
@@ -26,7 +28,7 @@ ren   en_src  en 1k
 * ----------------------------------------------------------------------------
 
 .control
-.include benches/lib/cc_trim.ctl
+.include benches/lib/trim.ctl
 
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 xcore.ready vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
 tran 20p $&tstopc 0 100p

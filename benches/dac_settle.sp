@@ -21,7 +21,7 @@ ven      en       0       dc {vdd}
 vreset   reset    0       dc 0
 vmid     vmid     0       dc {vdd/2}
 ibias    vdd      ibias   dc 5u
-ibias1   vdd      ibias1  dc 5u
+ibias1   vdd      ibias1  dc 20u
 ibias2   vdd      ibias2  dc 5u
 
 * ----------------------------------------------------------------------------

@@ -31,7 +31,7 @@ vr3     r3     0      {vdd*(floor(rdesign/8) % 2)}
 * Heavy: Cs 3.0 pF, Cc at code 63
 * ----------------------------------------------------------------------------
 
-ib1h    vdd    ib1h   5u
+ib1h    vdd    ib1h   20u
 ib2h    vdd    ib2h   5u
 xfirsth vmain vgh fbh v1h ib1h en reset vdd 0 first_stage
 
@@ -59,7 +59,7 @@ eservoh vmidh  vref   servoh 0 -1
 * Light: Cs 1.2 pF, Cc at code 0
 * ----------------------------------------------------------------------------
 
-ib1l    vdd    ib1l   5u
+ib1l    vdd    ib1l   20u
 ib2l    vdd    ib2l   5u
 xfirstl vmain vgl fbl v1l ib1l en reset vdd 0 first_stage
 

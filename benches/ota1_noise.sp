@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------------
 
 vdd     vdd    0      {vdd}
-ibias1  vdd    ibias1 5u
+ibias1  vdd    ibias1 20u
 ibias2  vdd    ibias2 5u
 ven     en     0      {vdd}
 vreset  reset  0      0

@@ -36,34 +36,36 @@ XMinvp_rcode3 rcode3_b rcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * ----------------------------------------------------------------------------
 
 * Every segment is built from one 100 Ohm unit (res_high_po 5.73 um wide, so
-* the head resistance scales with the body). A bypass switch is sized to
-* about a quarter of its segment at typical, so every bit's step keeps the same
-* share and Rc stays monotonic. The bypass switches in series add the fixed part.
+* the head resistance scales with the body). The body is 0.51 um long, the
+* shortest that Magic's P+ poly.1a allows, which gives 98.5 Ohm at typical.
+* A bypass switch is sized to about a quarter of its segment at typical, so
+* every bit's step keeps the same share and Rc stays monotonic. The bypass
+* switches in series add the fixed part.
 * bit 0, 100 Ohm
-XRc0_0   drive rc1 vss sky130_fd_pr__res_high_po_5p73 l=0.48                                                           $ 100 Ohm unit
+XRc0_0   drive rc1 vss sky130_fd_pr__res_high_po_5p73 l=0.51                                                           $ 100 Ohm unit
 XMbyn0     drive rcode0_b rc1 vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.15 ad=41.76 as=41.76 pd=288.6 ps=288.6         $ about 26 Ohm at 1.1 V, typical
 XMbyp0     drive rcode0 rc1 vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 ad=83.52 as=83.52 pd=576.6 ps=576.6
 * bit 1, 200 Ohm
-XRc1_0   rc1 rs1_1 vss sky130_fd_pr__res_high_po_5p73 l=0.48                                                           $ 100 Ohm unit
-XRc1_1   rs1_1 rc2 vss sky130_fd_pr__res_high_po_5p73 l=0.48
+XRc1_0   rc1 rs1_1 vss sky130_fd_pr__res_high_po_5p73 l=0.51                                                           $ 100 Ohm unit
+XRc1_1   rs1_1 rc2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XMbyn1     rc1 rcode1_b rc2 vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6
 XMbyp1     rc1 rcode1 rc2 vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 ad=41.76 as=41.76 pd=288.6 ps=288.6
 * bit 2, 400 Ohm
-XRc2_0   rc2 rs2_1 vss sky130_fd_pr__res_high_po_5p73 l=0.48                                                           $ 100 Ohm unit
-XRc2_1   rs2_1 rs2_2 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc2_2   rs2_2 rs2_3 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc2_3   rs2_3 rc3 vss sky130_fd_pr__res_high_po_5p73 l=0.48
+XRc2_0   rc2 rs2_1 vss sky130_fd_pr__res_high_po_5p73 l=0.51                                                           $ 100 Ohm unit
+XRc2_1   rs2_1 rs2_2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc2_2   rs2_2 rs2_3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc2_3   rs2_3 rc3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XMbyn2     rc2 rcode2_b rc3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMbyp2     rc2 rcode2 rc3 vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.6 ps=144.6
 * bit 3, 800 Ohm
-XRc3_0   rc3 rs3_1 vss sky130_fd_pr__res_high_po_5p73 l=0.48                                                           $ 100 Ohm unit
-XRc3_1   rs3_1 rs3_2 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_2   rs3_2 rs3_3 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_3   rs3_3 rs3_4 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_4   rs3_4 rs3_5 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_5   rs3_5 rs3_6 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_6   rs3_6 rs3_7 vss sky130_fd_pr__res_high_po_5p73 l=0.48
-XRc3_7   rs3_7 cnode vss sky130_fd_pr__res_high_po_5p73 l=0.48
+XRc3_0   rc3 rs3_1 vss sky130_fd_pr__res_high_po_5p73 l=0.51                                                           $ 100 Ohm unit
+XRc3_1   rs3_1 rs3_2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_2   rs3_2 rs3_3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_3   rs3_3 rs3_4 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_4   rs3_4 rs3_5 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_5   rs3_5 rs3_6 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_6   rs3_6 rs3_7 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRc3_7   rs3_7 cnode vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XMbyn3     rc3 rcode3_b cnode vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMbyp3     rc3 rcode3 cnode vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
@@ -159,9 +161,13 @@ XCc5_31  vg cb5 sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XMccn5     cnode ccode5 cb5 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMccp5     cnode ccode5_b cb5 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
-* estimated wire load
-cwire_vg    vg    vss 20f
-* estimated wire load
-cwire_cnode cnode vss 15f
+* ----------------------------------------------------------------------------
+* Dummy units of the drawn array, shorted
+* ----------------------------------------------------------------------------
+
+* the spare position of the 8 x 8 array, both plates on vg
+XCspare  vg vg sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
+* the ring around the array, both plates on vss
+XCring   vss vss sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 m=36
 
 .ends compensation_array

@@ -19,7 +19,7 @@ XMp2         pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=
 * Outputs
 * ----------------------------------------------------------------------------
 
-XMout1       ibias1  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ 2x the core branch, 5 uA
+XMout1       ibias1  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=32    l=2     ad=9.28    as=9.28    pd=64.58   ps=64.58 $ 8x the core branch, 20 uA to charge OTA1's tail gates fast
 XMout2       ibias2  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58
 XMout3       ibias3  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58
 
@@ -59,9 +59,16 @@ XMdetk       sense   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 XMdete       sense   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * first inverter is long to limit its crowbar current on the slow sense edge
-XMinv1n      reset   sense   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv1p      reset   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv2n      ready   reset   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv2p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMinv1n      early   sense   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv1p      early   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+
+* Ready is held about 100 ns past the core, because OTA1's tail gates (about
+* 2 pF behind its 20 uA diode) must reach their level before the loop starts.
+XRdelay      early   late    vss  sky130_fd_pr__res_high_po_0p35 l=197                                                     $ 200 kOhm
+XCdelay      late    vss     sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                       $ 0.9 pF
+XMinv2n      ready   late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
+XMinv2p      ready   late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv3n      reset   ready   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv3p      reset   ready   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 
 .ends constant_gm_bias

@@ -10,7 +10,7 @@
 * OTA1
 * ----------------------------------------------------------------------------
 
-xota     vmain  fb     v1     ibias  en     vdd    vss    folded_cascode_ota
+xota     vmain  fb     v1     ibias  en     reset  vdd    vss    folded_cascode_ota
 
 * ----------------------------------------------------------------------------
 * Feedback network

@@ -2,7 +2,7 @@
 * folded_cascode_ota.spice  First-stage OTA, lvt nfet input pair
 * ----------------------------------------------------------------------------
 
-.subckt folded_cascode_ota inp inn out ibias en vdd vss
+.subckt folded_cascode_ota inp inn out ibias en reset vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -22,14 +22,19 @@ XMoffc  vcp    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=
 * Bias
 * ----------------------------------------------------------------------------
 
-* 5 uA from the bias block
-XMb0    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ unit of the tail
+* 20 uA from the bias block
+XMb0    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 4 units of the tail
 
 * The tail mirrors this diode 40 times, so its gate noise reaches the tail
 * current amplified and leaks into the output. The long nfet (triode, on
 * while en is high) and the gate capacitor filter vbn below 1 MHz.
 XMfilt  ibias  en     vbn    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=10   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ a few hundred kOhm
 XMcapb  vss    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58  $ about 0.7 pF
+
+* The filter alone takes about 2 us to charge at slow_cold, and the loop then
+* starts with a starved OTA1 and rails. The filter is shorted while reset is
+* high, so vbn is at its final level when the loop starts.
+XMfast  ibias  reset  vbn    vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ lvt, source near 0.7 V
 
 * pfet source gate, 5 uA
 XMb1    vbp    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ unit of the tail

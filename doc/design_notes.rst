@@ -113,7 +113,7 @@ near mid-rail, where a TG is weakest.
 
 Every analysis in an ngspice control section opens a plot of its own, and a
 vector made with a plain let stays in the plot where it was made. Loops that
-collect results across analyses keep them in the const plot, and name the
+collect results across analyses keep them in the const plot, and name the analysed source through a shell variable (``alter vcal$bit``).
 
 3.6 Second DAC: buffered taps still too slow
 --------------------------------------------
@@ -152,8 +152,6 @@ the 2/2 um pairs used, and their junction charge lengthens the string's
 recovery after every code change. With buffered taps the pairs drive only a
 gate, so the resistance sets no time constant of its own. The row
 ``dac_tg_ron`` stays unmet and listed.
-
-analysed source through a shell variable (``alter vcal$bit``).
 
 4. Whole channel
 ================
@@ -257,21 +255,6 @@ of trapezoidal integration on the diode loads, and the settling measure
 refused the record as still moving. The testbench integrates with Gear, and
 the current is flat at 4.148 uA.
 
-7. Open at the corners
-======================
-
-7.1 Tone at slow_cold
----------------------
-
-``channel_tone`` gives 42.4 dB at typical and 35.2 dB at fast_hot but 20.8 dB
-at slow_cold, where v2 reaches -0.07 V. The first suspect was the switch part
-of Rc (516 Ohm at slow_cold against 308 at typical), which would move Rc Cc
-away from twice the vmain divider's time constant. Runs at slow_cold with
-lower Rc codes rejected it: Rc code 3 gave 22.0 dB, code 5 gave 21.9 dB and
-code 7 gave 20.8 dB. The in-deck trim chose Cc code 26 at slow_cold, where
-the Cc unit is 70 fF and the rule (nearest Cs less one LSB) gives 27. The
-cause is not found yet, and row ``tone_corners`` stays listed.
-
 6.2 Whole-channel run of 30 minutes
 -----------------------------------
 
@@ -282,3 +265,30 @@ about a quarter to every matrix load. reltol is back at ngspice's default,
 which halved the time of a 16-cycle test (28.9 s to 13.7 s), and the
 transient keeps a 100 ps maximum step. A channel run now takes 15 to 20
 minutes, and CI runs the three corners side by side.
+
+7. Whole channel at the corners
+===============================
+
+7.1 Loop railed after reset at slow_cold
+----------------------------------------
+
+``channel_tone`` gave 42.4 dB at typical and 35.2 dB at fast_hot but 20.8 dB
+at slow_cold, where v2 reached -0.07 V. Lower and higher Rc codes (3 to 13)
+and Cc codes 24 to 30 did not mend it. A shorter run at slow_cold (256
+cycles after 160, schematic) gave 1.6 dB and showed the cause: from reset
+release until about 1.5 us, vmain sat at code 7 while vg stayed 0.2 to
+0.36 V below it, so OTA1 was not regulating and v2 was railed high. OTA1's
+tail gate (vbn) is fed through a triode nfet into about 2 pF (its own 0.7 pF
+capacitor and the 40 tail units), and at slow_cold that filter charged to
+within 10 mV of its final 0.69 V only after 2 us, while ``ready`` rose 73 ns
+after en. The tail was starved while the loop started, the loop railed, and
+the element's resonance rang down through most of the settling time.
+
+The filter is now shorted while reset is high (``XMfast``), OTA1's diode
+takes 20 uA instead of 5 uA so that it charges the tail gates in tens of
+nanoseconds, and ``ready`` is held about 100 ns longer by an RC
+(``XRdelay``, ``XCdelay``) before the reset switches open. In a bench of the
+bias and first stage at slow_cold, vbn is within 1 mV of its final level
+when reset falls (0.45 us). The same shorter run then gave 36.7 dB at
+slow_cold and 38.4 dB at typical.
+

@@ -205,6 +205,22 @@ def capacitor_codes(caps):
     }
 
 
+def trim_record(path):
+    """Codes and figures that trim.ctl wrote: Cc and Rc codes, Cs, Cc at code 0 and trimmed, Rc Cc."""
+    index, values = read_columns(path, 2)
+    if values.size != 6 or not np.array_equal(index, np.arange(6)):
+        raise MeasureError(f"{path} holds {values.size} items, 6 expected")
+    cc_code, rc_code, cs, c_zero, c_trim, product = values
+    if cc_code != round(cc_code) or not 0 <= cc_code <= 63:
+        raise MeasureError(f"Cc code {cc_code:g} is outside 0 to 63: Cs is beyond the array's reach")
+    if rc_code != round(rc_code) or not 0 <= rc_code <= 15:
+        raise MeasureError(f"Rc code {rc_code:g} is outside 0 to 15")
+    if min(cs, c_trim, product) <= 0 or c_zero < 0:
+        raise MeasureError("a trimmed capacitance or Rc Cc product is not positive")
+    return {"cc_code": int(cc_code), "rc_code": int(rc_code), "cs": cs, "c_zero": c_zero,
+            "c_trim": c_trim, "rc_product": product}
+
+
 # ----------------------------------------------------------------------------
 # Converter levels
 # ----------------------------------------------------------------------------
@@ -315,3 +331,29 @@ def band_peak_db(codes, fs, f_tone, f_low, f_high):
     if median <= 0:
         raise MeasureError("the band holds no noise")
     return float(10 * math.log10(band.max() / median))
+
+
+def tone_dbfs(codes, fs, f_tone, full_scale=3.5):
+    """A coherent tone's amplitude against the full-scale amplitude in codes, in dB."""
+    if full_scale <= 0:
+        raise MeasureError("the full-scale amplitude must be positive")
+    amplitude = tone_amplitude(codes, fs, f_tone)
+    if amplitude <= 0:
+        raise MeasureError("the record holds nothing at the tone's bin")
+    return float(20 * math.log10(amplitude / full_scale))
+
+
+def recovery_cycles(codes, start, normal):
+    """Cycles from start until every later code lies in the normal set."""
+    codes = _array(codes, "codes")
+    normal = set(int(code) for code in normal)
+    if not normal:
+        raise MeasureError("the set of normal codes is empty")
+    if not 0 <= start < codes.size:
+        raise MeasureError("the start lies outside the record")
+    inside = np.isin(codes[start:], sorted(normal))
+    if not inside[-1]:
+        raise MeasureError("the record ends on an abnormal code: the channel never recovered")
+    outside = np.flatnonzero(~inside)
+    return int(outside[-1] + 1) if outside.size else 0
+

@@ -10,13 +10,13 @@ CONFIG = "signoff/padprobe.toml"
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: record_run.py BENCH CORNER RECORD")
-    bench, corner, record = sys.argv[1:]
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    if len(sys.argv) < 4:
+        sys.exit("usage: record_run.py BENCH CORNER RECORD [signoff sim options]")
+    bench, corner, record = sys.argv[1:4]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + sys.argv[4:]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = [
-        f"# {bench} at {corner}, schematic netlists, written by scripts/record_run.py",
+        f"# {bench} at {corner}, schematic netlists with the compensation array extracted, written by scripts/record_run.py",
         f"# command: {' '.join(command)}",
         f"# exit status: {result.returncode}",
         "",

@@ -364,3 +364,44 @@ def test_band_peak_finds_a_spur():
     loud = measure.band_peak_db(spur, FS, F_TONE, 8e6, 12e6)
     assert quiet < 12
     assert loud > quiet + 15
+
+
+# ----------------------------------------------------------------------------
+# Spur level and overload recovery
+# ----------------------------------------------------------------------------
+
+def test_tone_dbfs_known_level():
+    n = np.arange(N)
+    codes = 3.5 + 1.75 * np.sin(2 * np.pi * F_TONE * n / FS)
+    assert measure.tone_dbfs(codes, FS, F_TONE) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_tone_dbfs_needs_a_tone():
+    with pytest.raises(MeasureError):
+        measure.tone_dbfs(np.full(N, 3.0), FS, F_TONE)
+
+
+def test_recovery_counts_to_last_abnormal_code():
+    codes = [7, 0, 7, 3, 4, 6, 3, 4, 3, 4]
+    assert measure.recovery_cycles(codes, 0, range(2, 6)) == 6
+    assert measure.recovery_cycles(codes, 6, range(2, 6)) == 0
+
+
+def test_recovery_order_of_faults():
+    # the last fault sets the count, early or late in the record
+    early = [0, 3, 4, 3, 4, 3, 4, 3]
+    late = [3, 4, 3, 4, 3, 0, 4, 3]
+    assert measure.recovery_cycles(early, 0, {3, 4}) == 1
+    assert measure.recovery_cycles(late, 0, {3, 4}) == 6
+
+
+def test_recovery_never_reached_fails():
+    with pytest.raises(MeasureError, match="never recovered"):
+        measure.recovery_cycles([3, 4, 3, 7], 0, {3, 4})
+
+
+def test_recovery_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        measure.recovery_cycles([3, "x", 4], 0, {3, 4})
+    with pytest.raises(MeasureError):
+        measure.recovery_cycles([3, 4, 3], 5, {3, 4})

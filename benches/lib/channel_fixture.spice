@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * The including deck supplies vdd_bias, vdd_first, vdd_integ, vdd_quant,
-* vdd_dac and en, and sets tstop.
+* vdd_dac, en and the echo source (node echo), and sets tstop.
 
 .param fclk    = 120meg
 .param ncycles = 512
@@ -13,12 +13,16 @@
 .param aecho   = {3.5 * step * pwr(10, -3 / 20)}
 .param tsettle = {nsettle / fclk}
 .param cs_elem = 2p
-.param rcode   = 7
+.param cm_elem = 731f
+.param lm_elem = 1.6m
+.param rm_elem = 9.44k
+.param rcproduct = 1.76n
 
 .csparam vddc     = {vdd}
 .csparam fclkc    = {fclk}
 .csparam tsettlec = {tsettle}
 .csparam csc      = {cs_elem}
+.csparam rcproductc = {rcproduct}
 
 .include benches/lib/element.spice
 .include cells/first_stage.spice
@@ -34,17 +38,17 @@
 vclk  clk_src  0  pulse(0 {vdd} 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
 rclk  clk_src  clk  50
 
-* Cc pins are set by the trim in the control section
+* Cc and Rc pins are set by the trim in the control section
 vcc0  ccode0  0  0
 vcc1  ccode1  0  0
 vcc2  ccode2  0  0
 vcc3  ccode3  0  0
 vcc4  ccode4  0  0
 vcc5  ccode5  0  0
-vrc0  rcode0  0  {vdd * (rcode - 2 * floor(rcode / 2))}
-vrc1  rcode1  0  {vdd * (floor(rcode / 2) - 2 * floor(rcode / 4))}
-vrc2  rcode2  0  {vdd * (floor(rcode / 4) - 2 * floor(rcode / 8))}
-vrc3  rcode3  0  {vdd * floor(rcode / 8)}
+vrc0  rcode0  0  0
+vrc1  rcode1  0  0
+vrc2  rcode2  0  0
+vrc3  rcode3  0  0
 
 * ----------------------------------------------------------------------------
 * Channel, element and loads
@@ -54,8 +58,7 @@ xcore  vdd_bias vdd_first vdd_integ vdd_quant vdd_dac 0 clk en
 +      ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 rcode0 rcode1 rcode2 rcode3 elem
 +      dout1 dout2 dout3 dout4 dout5 dout6 dout7  padprobe_core
 
-vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
-xelem  elem  0  echo  bvd_element cs={cs_elem}
+xelem  elem  0  echo  bvd_element cs={cs_elem} cm={cm_elem} lm={lm_elem} rm={rm_elem}
 
 * decimator inputs
 cload1  dout1  0  20f
