@@ -6,7 +6,7 @@ CONFIG  := signoff/padprobe.toml
 CORNER  ?= typical
 PYTHON  ?= python3
 
-.PHONY: all tone test signoff bench startup overload ripple mismatch crossed layout ci clean
+.PHONY: all tone test signoff bench startup trim_sweep overload ripple mismatch crossed layout ci clean
 
 all: test
 
@@ -29,6 +29,11 @@ signoff:
 startup:
 	$(PYTHON) scripts/record_run.py channel_startup $(CORNER) doc/runs/channel_startup_$(CORNER).txt
 
+# the tone around the in-deck trim, Cc one code either way, Rc two codes either way
+trim_sweep:
+	$(PYTHON) scripts/record_run.py trim_sweep $(CORNER) doc/runs/trim_sweep_cc_$(CORNER).txt --at ccoffset=-1,1
+	$(PYTHON) scripts/record_run.py trim_sweep $(CORNER) doc/runs/trim_sweep_rc_$(CORNER).txt --at rcoffset=-2,2
+
 # burst 6 dB above full scale, then idle: recovery in cycles
 overload:
 	$(PYTHON) scripts/record_run.py channel_overload $(CORNER) doc/runs/channel_overload_$(CORNER).txt
@@ -42,7 +47,7 @@ mismatch:
 	$(PYTHON) scripts/record_run.py channel_tone typical doc/runs/channel_tone_mismatch.txt --samples 3
 
 # block benches at the crossed corners, recorded in doc/runs
-crossed:
+crossed: layout
 	$(PYTHON) scripts/crossed_corners.py
 
 # the compensation array's GDS, drawn with the klayout module of $PYTHON_EXE

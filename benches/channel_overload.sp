@@ -34,8 +34,7 @@ becho  echo  0  v = {aburst} * sin(2 * pi * {ftone} * (time - {tburst})) * (time
 .csparam tendc   = {tburst + tlength}
 
 .control
-.include benches/lib/trim.ctl
-
+set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v2
 tran 20p $&tstopc 0 100p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc

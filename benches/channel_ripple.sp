@@ -24,8 +24,7 @@ vecho  echo  0  dc 0
 .csparam tstopc = {tstop}
 
 .control
-.include benches/lib/trim.ctl
-
+set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7
 tran 20p $&tstopc 0 100p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc

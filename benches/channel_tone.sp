@@ -24,12 +24,11 @@ vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
 .csparam tstopc = {tstop}
 
 * ----------------------------------------------------------------------------
-* Trim, then enable and conversion
+* Enable and conversion
 * ----------------------------------------------------------------------------
 
 .control
-.include benches/lib/trim.ctl
-
+set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 xcore.ready vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
 tran 20p $&tstopc 0 100p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc

@@ -205,22 +205,6 @@ def capacitor_codes(caps):
     }
 
 
-def trim_record(path):
-    """Codes and figures that trim.ctl wrote: Cc and Rc codes, Cs, Cc at code 0 and trimmed, Rc Cc."""
-    index, values = read_columns(path, 2)
-    if values.size != 6 or not np.array_equal(index, np.arange(6)):
-        raise MeasureError(f"{path} holds {values.size} items, 6 expected")
-    cc_code, rc_code, cs, c_zero, c_trim, product = values
-    if cc_code != round(cc_code) or not 0 <= cc_code <= 63:
-        raise MeasureError(f"Cc code {cc_code:g} is outside 0 to 63: Cs is beyond the array's reach")
-    if rc_code != round(rc_code) or not 0 <= rc_code <= 15:
-        raise MeasureError(f"Rc code {rc_code:g} is outside 0 to 15")
-    if min(cs, c_trim, product) <= 0 or c_zero < 0:
-        raise MeasureError("a trimmed capacitance or Rc Cc product is not positive")
-    return {"cc_code": int(cc_code), "rc_code": int(rc_code), "cs": cs, "c_zero": c_zero,
-            "c_trim": c_trim, "rc_product": product}
-
-
 # ----------------------------------------------------------------------------
 # Converter levels
 # ----------------------------------------------------------------------------

@@ -43,11 +43,6 @@ def main():
     start = SETTLE * period
     stop = start + CYCLES * period
 
-    trim = measure.trim_record(folder / "trim.txt")
-    print(f"cc_code = {trim['cc_code']}")
-    print(f"rc_code = {trim['rc_code']}")
-    print(f"rc_product_ns = {1e9 * trim['rc_product']:.4f}")
-
     time, bit_sum, v1, v2, ready = measure.read_columns(folder / "tone_bits.txt", 5)
 
     # enable sequence: en rises at 100 ns, ready must rise before the record

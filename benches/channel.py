@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# channel.py  Trim the array, then run one whole-channel deck
+# ----------------------------------------------------------------------------
+
+import importlib
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from padprobe import capacitance_trim as trim  # noqa: E402
+from padprobe.measure import MeasureError  # noqa: E402
+
+# Rc times Cc at the trimmed code: twice vmain's time constant behind vcomp
+RC_PRODUCT = 1.76e-9
+
+WATER = {"cs_elem": "2p", "cm_elem": "731f", "lm_elem": "1.6m", "rm_elem": "9.44k"}
+OFFSETS = ("ccoffset", "rcoffset")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|[fpnumk])?\s*", text.lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def inline(path):
+    """A deck with its project includes expanded, so it runs from any folder."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and not Path(include.group(1)).is_absolute():
+            lines.append(inline(include.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    return result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Trim copy of the compensation array
+# ----------------------------------------------------------------------------
+
+TRIM_COPY = """* trim copy of the compensation array
+.include {header}
+.include {netlist}
+vsup_cal  vdd_cal  0  {{vdd}}
+vcal_in   cal_in   0  dc {{vdd / 2}} ac 1
+vcal_vg   cal_vg   0  dc {{vdd / 2}}
+{pins}
+xcal cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 rcal0 rcal1 rcal2 rcal3 vdd_cal 0 compensation_array
+.control
+set num_threads=1
+set numdgt=12
+{steps}
+.endc
+.end
+"""
+
+
+def admittances(folder, header, netlist, vdd, cases):
+    """Admittance from drive to vg for each named case of Cc and Rc codes."""
+    pins = "\n".join([f"vcal{k}  cal{k}  0  0" for k in range(6)] + [f"vrcal{k}  rcal{k}  0  0" for k in range(4)])
+    steps = []
+    for name, (cc, rc) in cases.items():
+        for k in range(6):
+            steps.append(f"alter vcal{k} dc = {vdd * (cc >> k & 1)}")
+        for k in range(4):
+            steps.append(f"alter vrcal{k} dc = {vdd * (rc >> k & 1)}")
+        steps += ["ac lin 1 5meg 5meg", f"let re_{name} = real(vcal_vg#branch)",
+                  f"let im_{name} = imag(vcal_vg#branch)", f"print re_{name} im_{name}"]
+    text = TRIM_COPY.format(header=header, netlist=netlist, pins=pins, steps="\n".join(steps))
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", run_ngspice(folder, f"trim_{len(cases)}", text), re.M))
+    try:
+        return {name: complex(float(printed[f"re_{name}"]), float(printed[f"im_{name}"])) for name in cases}
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the trim copy printed no admittance for {error}") from None
+
+
+def trim_codes(folder, header, netlist, vdd, cs, offsets):
+    """Cc nearest Cs less one LSB, then Rc so that Rc Cc is RC_PRODUCT."""
+    cases = {"czero": (0, 0)} | {f"cbit{k}": (1 << k, 0) for k in range(6)}
+    found = admittances(folder, header, netlist, vdd, cases)
+    c_zero = trim.capacitance(found["czero"])
+    c_steps = trim.bit_steps(c_zero, [trim.capacitance(found[f"cbit{k}"]) for k in range(6)])
+    cc = trim.cc_code(c_zero, c_steps, cs) + offsets["ccoffset"]
+    if not 0 <= cc < 64:
+        raise MeasureError(f"Cc code {cc} is outside 0 to 63")
+    c_trim = trim.code_value(c_zero, c_steps, cc)
+
+    cases = {"rzero": (cc, 0)} | {f"rbit{k}": (cc, 1 << k) for k in range(4)}
+    found = admittances(folder, header, netlist, vdd, cases)
+    r_zero = trim.resistance(found["rzero"])
+    r_steps = trim.bit_steps(r_zero, [trim.resistance(found[f"rbit{k}"]) for k in range(4)])
+    rc = trim.rc_code(r_zero, r_steps, c_trim, RC_PRODUCT) + offsets["rcoffset"]
+    if not 0 <= rc < 16:
+        raise MeasureError(f"Rc code {rc} is outside 0 to 15")
+    return cc, rc, c_zero, c_trim, trim.code_value(r_zero, r_steps, rc) * c_trim
+
+
+# ----------------------------------------------------------------------------
+# Channel run
+# ----------------------------------------------------------------------------
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: channel.py DECK")
+    deck = Path(sys.argv[1])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    element = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in WATER.items()}
+    offsets = {name: int(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
+
+    cc, rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd,
+                                                 spice_number(element["cs_elem"]), offsets)
+    print(f"cc_code = {cc}")
+    print(f"rc_code = {rc}")
+    print(f"cc_zero_ff = {1e15 * c_zero:.2f}")
+    print(f"cc_trim_pf = {1e12 * c_trim:.4f}")
+    print(f"rc_product_ns = {1e9 * product:.4f}")
+
+    # the trim and the element go last, so they win over the deck's defaults
+    body = inline(deck)
+    settings = [f".param cc_code = {cc}", f".param rc_code = {rc}"]
+    settings += [f".param {name} = {value}" for name, value in element.items()]
+    text = re.sub(r"^\.end\s*$", "\n".join(settings) + "\n.end", body, count=1, flags=re.M)
+    if text == body:
+        raise MeasureError(f"{deck} has no .end line")
+    first, rest = text.split("\n", 1)
+    run_ngspice(folder, deck.stem, f"{first}\n.include {header}\n.include {netlist}\n{rest}\n")
+
+    sys.stdout.flush()
+    importlib.import_module(f"benches.post.{deck.stem}").main()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        sys.exit(f"channel: {error}")

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# capacitance_trim.py  Cc and Rc codes of the channel benches
+# ----------------------------------------------------------------------------
+
+import math
+
+from padprobe.measure import MeasureError
+
+FREQUENCY = 5e6
+CC_BITS = 6
+RC_BITS = 4
+
+
+# ----------------------------------------------------------------------------
+# Array figures from the trim copy's admittance (drive to vg)
+# ----------------------------------------------------------------------------
+
+def _admittance(value):
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value.imag <= 0:
+        raise MeasureError(f"admittance {value} is not that of a capacitor in series with a resistor")
+    return value
+
+
+def capacitance(admittance):
+    """Series capacitance, from the admittance's imaginary part at the trim frequency."""
+    return _admittance(admittance).imag / (2 * math.pi * FREQUENCY)
+
+
+def resistance(admittance):
+    """Series resistance, the real part of the impedance."""
+    return (1 / _admittance(admittance)).real
+
+
+def bit_steps(zero, alone):
+    """Step of each bit: the figure with that bit alone, less the figure at code 0."""
+    steps = [value - zero for value in alone]
+    if any(step <= 0 for step in steps):
+        raise MeasureError("a bit does not add to the array")
+    return steps
+
+
+def code_value(zero, steps, code):
+    return zero + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+
+
+# ----------------------------------------------------------------------------
+# Trim rules
+# ----------------------------------------------------------------------------
+
+def cc_code(c_zero, c_steps, cs):
+    """The code nearest Cs, less one LSB, so the trim lands under-compensated."""
+    if len(c_steps) != CC_BITS:
+        raise MeasureError(f"{len(c_steps)} Cc bits, {CC_BITS} expected")
+    nearest = min(range(2 ** CC_BITS), key=lambda code: abs(code_value(c_zero, c_steps, code) - cs))
+    if nearest == 0:
+        raise MeasureError("Cs is below the array's reach: the nearest code is 0")
+    return nearest - 1
+
+
+def rc_code(r_zero, r_steps, c_trim, product):
+    """The Rc code whose series resistance times the trimmed Cc is nearest product."""
+    if len(r_steps) != RC_BITS:
+        raise MeasureError(f"{len(r_steps)} Rc bits, {RC_BITS} expected")
+    if c_trim <= 0 or product <= 0:
+        raise MeasureError("the trimmed Cc and the Rc Cc product must be positive")
+    return min(range(2 ** RC_BITS),
+               key=lambda code: abs(code_value(r_zero, r_steps, code) * c_trim - product))

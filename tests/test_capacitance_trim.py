@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_capacitance_trim.py  Known answers for the channel benches' trim
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+
+import pytest
+
+from benches import channel
+from padprobe import capacitance_trim as trim
+from padprobe.measure import MeasureError
+
+UNITS = [60e-15 * 2 ** k for k in range(6)]
+OHMS = [100.0 * 2 ** k for k in range(4)]
+
+
+def series_admittance(resistance, capacitance):
+    return 1 / (resistance + 1 / (2j * math.pi * trim.FREQUENCY * capacitance))
+
+
+# ----------------------------------------------------------------------------
+# Array figures
+# ----------------------------------------------------------------------------
+
+def test_capacitance_and_resistance_of_a_series_pair():
+    admittance = series_admittance(800.0, 1.93e-12)
+    assert trim.resistance(admittance) == pytest.approx(800.0, rel=1e-9)
+    assert trim.capacitance(admittance) == pytest.approx(1.93e-12, rel=1e-3)
+
+
+def test_inductive_or_garbled_admittance_fails():
+    with pytest.raises(MeasureError):
+        trim.capacitance(complex(1e-5, -3e-5))
+    with pytest.raises(MeasureError):
+        trim.resistance(complex(float("nan"), 3e-5))
+
+
+def test_bit_that_adds_nothing_fails():
+    with pytest.raises(MeasureError, match="does not add"):
+        trim.bit_steps(10e-15, [70e-15, 10e-15])
+
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+def test_cc_code_nearest_less_one():
+    # 10 fF + 60 fF a code: 2 pF is nearest code 33, the trim takes 32
+    assert trim.cc_code(10e-15, UNITS, 2.0e-12) == 32
+    assert trim.cc_code(10e-15, UNITS, 1.2e-12) == 19
+
+
+def test_cc_code_uses_measured_bits():
+    # a heavy MSB (35.2 units) moves 2.1 pF from code 35 to 32
+    heavy = UNITS[:5] + [35.2 * 60e-15]
+    assert trim.cc_code(10e-15, UNITS, 2.1e-12) == 34
+    assert trim.cc_code(10e-15, heavy, 2.1e-12) == 31
+
+
+def test_cc_code_below_reach_fails():
+    with pytest.raises(MeasureError, match="below the array's reach"):
+        trim.cc_code(10e-15, UNITS, 5e-15)
+
+
+def test_rc_code_keeps_the_product():
+    # 1.5 ns over 1.93 pF asks 777 Ohm: code 5 (800 Ohm); over 1.15 pF, code 10
+    assert trim.rc_code(300.0, OHMS, 1.93e-12, 1.5e-9) == 5
+    assert trim.rc_code(300.0, OHMS, 1.15e-12, 1.5e-9) == 10
+
+
+def test_rc_code_moves_against_cc():
+    # a larger Cc asks a smaller Rc: 1.5 ns over 3.0 pF is 500 Ohm, code 2
+    low, high = trim.rc_code(300.0, OHMS, 1.2e-12, 1.5e-9), trim.rc_code(300.0, OHMS, 3.0e-12, 1.5e-9)
+    assert low > high
+    assert high == 2
+
+
+def test_wrong_bit_counts_fail():
+    with pytest.raises(MeasureError):
+        trim.cc_code(10e-15, UNITS[:5], 2e-12)
+    with pytest.raises(MeasureError):
+        trim.rc_code(300.0, OHMS[:3], 2e-12, 1.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Known-answer deck: the AC trim through ngspice on a stand-in array
+# ----------------------------------------------------------------------------
+
+# Rc is a fixed part plus binary segments, bypassed by level-1 switches of a
+# few milliohms while their bit is low; Cc is a zero-code part plus binary
+# bits. ngspice's sw element stays open in AC, so MOS switches are used.
+STAND_IN = """
+.subckt compensation_array drive vg c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 vdd vss
+rfixed drive n0 300
+rseg0  n0 n1 100
+rseg1  n1 n2 200
+rseg2  n2 n3 400
+rseg3  n3 n4 800
+mby0   n0 r0 n1 vdd bypass w=100 l=1
+mby1   n1 r1 n2 vdd bypass w=100 l=1
+mby2   n2 r2 n3 vdd bypass w=100 l=1
+mby3   n3 r3 n4 vdd bypass w=100 l=1
+czero  n4 vg 10f
+{bits}
+.model bypass pmos level=1 vto=-0.5 kp=1
+.model select nmos level=1 vto=0.5 kp=1
+.ends compensation_array
+"""
+
+
+def stand_in(tmp_path, units):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    bits = "\n".join(f"msel{k} n4 c{k} b{k} vss select w=100 l=1\ncbit{k} b{k} vg {count * 60e-15!r}"
+                     for k, count in enumerate(units))
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* stand-in corner\n.param vdd=1.8\n")
+    netlist.write_text(STAND_IN.replace("{bits}", bits))
+    return header, netlist
+
+
+def test_deck_trim_two_picofarads(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel, "RC_PRODUCT", 1.5e-9)
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    cc, rc, c_zero, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12,
+                                                         {"ccoffset": 0, "rcoffset": 0})
+    assert (cc, rc) == (32, 5)
+    assert c_zero == pytest.approx(10e-15, rel=1e-3)
+    assert c_trim == pytest.approx(1.93e-12, rel=1e-3)
+    assert product == pytest.approx(800 * 1.93e-12, rel=2e-3)
+
+
+def test_deck_trim_offsets_and_heavy_msb(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel, "RC_PRODUCT", 1.5e-9)
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 35.2))
+    cc, rc, *_ = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.1e-12, {"ccoffset": -2, "rcoffset": 3})
+    # nearest 32, trimmed 31, offset 29 (1.75 pF asks 857 Ohm, code 6), Rc offset to 9
+    assert (cc, rc) == (29, 9)
+
+
+def test_deck_trim_offset_off_the_array_fails(tmp_path):
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    with pytest.raises(MeasureError, match="outside 0 to 15"):
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12, {"ccoffset": 0, "rcoffset": 20})
+
+
+def test_spice_numbers():
+    assert channel.spice_number("1.525p") == pytest.approx(1.525e-12)
+    assert channel.spice_number("9.44k") == pytest.approx(9440)
+    assert channel.spice_number("1.56m") == pytest.approx(1.56e-3)
+    with pytest.raises(MeasureError):
+        channel.spice_number("two pF")
