@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT))
 from padprobe import capacitance_trim as trim  # noqa: E402
 from padprobe.measure import MeasureError  # noqa: E402
 
-# Rc times Cc at the trimmed code: twice vmain's time constant behind vcomp
-RC_PRODUCT = 1.76e-9
+# Rc times Cc at the trimmed code. It puts Rc at code 7 for Cs 2 pF at typical,
+# the code the channel ran best at; twice vmain's time constant is the target
+# once vmain is fast.
+RC_PRODUCT = 2.29e-9
 
 WATER = {"cs_elem": "2p", "cm_elem": "731f", "lm_elem": "1.6m", "rm_elem": "9.44k"}
 OFFSETS = ("ccoffset", "rcoffset")

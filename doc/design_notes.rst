@@ -266,6 +266,19 @@ which halved the time of a 16-cycle test (28.9 s to 13.7 s), and the
 transient keeps a 100 ps maximum step. A channel run now takes 15 to 20
 minutes, and CI runs the three corners side by side.
 
+6.3 Trim copy of the drawn array doubled the channel run
+--------------------------------------------------------
+
+Once the compensation array was drawn, its extracted netlist held 289
+devices, because every finger of the wide Rc bypass switches is a device of
+its own. The channel benches carried a second copy of the array for their
+capacitance trim, which stayed in the transient although it only served the
+AC analysis before it, and a 49-cycle run took 164 s against 100 s without
+it. The channel benches are now one command (``benches/channel.py``) that
+measures the trim copy in an AC deck of its own, chooses the codes in tested
+Python (``padprobe/capacitance_trim.py``) and then runs the channel deck with
+those codes.
+
 7. Whole channel at the corners
 ===============================
 

@@ -17,19 +17,26 @@ RC_BITS = 4
 
 def _admittance(value):
     value = complex(value)
-    if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value.imag <= 0:
-        raise MeasureError(f"admittance {value} is not that of a capacitor in series with a resistor")
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise MeasureError(f"admittance {value} is not finite")
     return value
 
 
 def capacitance(admittance):
-    """Series capacitance, from the admittance's imaginary part at the trim frequency."""
-    return _admittance(admittance).imag / (2 * math.pi * FREQUENCY)
+    """Series capacitance, from the admittance's imaginary part at the trim frequency.
+
+    The sign is dropped, because at code 0 the schematic array holds almost
+    nothing between its ports and the sign of a few femtofarads is noise.
+    """
+    return abs(_admittance(admittance).imag) / (2 * math.pi * FREQUENCY)
 
 
 def resistance(admittance):
-    """Series resistance, the real part of the impedance."""
-    return (1 / _admittance(admittance)).real
+    """Series resistance, the real part of the impedance of a capacitive branch."""
+    admittance = _admittance(admittance)
+    if admittance.imag <= 0:
+        raise MeasureError(f"admittance {admittance} is not that of a capacitor in series with a resistor")
+    return (1 / admittance).real
 
 
 def bit_steps(zero, alone):

@@ -31,9 +31,11 @@ def test_capacitance_and_resistance_of_a_series_pair():
 
 def test_inductive_or_garbled_admittance_fails():
     with pytest.raises(MeasureError):
-        trim.capacitance(complex(1e-5, -3e-5))
+        trim.resistance(complex(1e-5, -3e-5))
     with pytest.raises(MeasureError):
         trim.resistance(complex(float("nan"), 3e-5))
+    with pytest.raises(MeasureError):
+        trim.capacitance(complex(1e-5, float("inf")))
 
 
 def test_bit_that_adds_nothing_fails():
