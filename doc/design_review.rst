@@ -168,3 +168,95 @@ The review also found sound: the compensation tap's direction and doubled
 step, the element's resonance and Q for both fits, the effect of a bubble in
 the thermometer code, the DAC code at reset release, Cc's span at the low
 MIM corner, OTA1's and OTA2's reach within their currents, and the area.
+
+2. Review of the first transistor cut
+=====================================
+
+The first transistor cut was reviewed by rerunning sign-off on a fresh clone,
+reading its netlists and waveforms, a .noise run of the first stage with the
+real DAC, and a loop calculation with ideal blocks and the first cut's tap
+time constants. Each finding is listed in the following table with the run
+that covers it. Findings whose fix is not in the channel yet stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - high
+     - The loop runs far from its linear design: v1 swings 502 mV at
+       typical, v2 leaves the quantizer's range and the code jumps by 4 to 6
+       levels.
+     - Part of the cause was OTA1 starting with a starved tail (finding 21).
+       The rest is the cancellation's timing with a slow vmain (finding 22).
+     - ``channel_tone`` prints ``v1_swing_mv``, ``v2_low_v``, ``v2_high_v``
+       and ``code_step_max`` at every corner.
+   * - 18
+     - high
+     - The DAC is the weakest block: end steps 18 % long and 20 % short at
+       slow_cold, history on the end codes, 7-code steps settling in 19 to
+       32 ns, 141 to 151 uA against 100.
+     - Not fixed in the channel yet. A faster DAC with a compensated vmain
+       divider is designed at block level and is not in the loop.
+     - Rows ``dac_settle_main``, ``dac_settle_comp``, ``dac_step_main`` and
+       ``dac_tg_ron`` (``dac_settle``, every corner), listed in
+       ``signoff/pending``.
+   * - 19
+     - medium
+     - v2 dips by a median of 256 mV at typical (379 mV at fast_hot) at the
+       comparators' reset edge.
+     - Not fixed in the channel yet. A split quantizer (nfet-input cells on
+       the upper thresholds) halves the peak at block level and is not in
+       the loop.
+     - Listed in ``signoff/pending`` (``quantizer_kick``).
+   * - 20
+     - medium
+     - The comparator decides in 2.55 ns at the top threshold at slow_cold
+       against 1 ns, so the loop delay depends on the code.
+     - As finding 19.
+     - Row ``comparator_decision`` (middle threshold only), listed in
+       ``signoff/pending``.
+   * - 21
+     - high
+     - The channel collapses at slow_cold (20.8 dB).
+     - Cause found: OTA1's filtered tail gate charged for about 2 us after
+       ``ready``, so the loop started railed. The filter is shorted while
+       reset is high, OTA1's bias diode takes 20 uA, and ``ready`` is
+       delayed by about 100 ns (design notes, section 7.1).
+     - Row ``tone_corners`` (``channel_tone``, every corner).
+   * - 22
+     - high
+     - Rc Cc 10 to 20 % short of twice a 2.45 ns vmain time constant costs
+       10 to 20 dB, and the two are built of unlike devices.
+     - The channel benches trim Rc with Cc so that Rc Cc stays constant
+       (``padprobe/capacitance_trim.py``). A vmain of 0.5 to 1 ns, which the
+       loop calculation (``padprobe/loop.py``) shows tolerant of a 20 %
+       error, needs the faster DAC of finding 18.
+     - ``tests/test_capacitance_trim.py`` (known answers, also through
+       ngspice on a stand-in array), ``tests/test_loop.py``, rows
+       ``tone_gel``, ``tone_cs_low`` and ``tone_cs_high`` at typical.
+   * - 23
+     - medium
+     - With the real DAC the front end's echo-referred noise is 44.2 nV/rtHz
+       against 26.0 with ideal taps.
+     - Not fixed in the channel yet (finding 18).
+     - Listed in ``signoff/pending`` (``vmain_source``).
+   * - 24
+     - medium
+     - The in-deck Cc rule was an ngspice control fragment without a test.
+     - The rule is Python with known-answer tests, and the trim copy of the
+       array is measured in an AC deck of its own.
+     - ``tests/test_capacitance_trim.py``; the trim codes are printed by
+       every channel run (``cc_code``, ``rc_code``, ``rc_product_ns``).
+   * - 25
+     - low
+     - ``ready`` rose while the supply was still ramping in
+       ``bias_startup``.
+     - The supply-ramp run of finding 5 shows the whole start-up.
+     - ``make startup``, listed in ``signoff/pending`` until recorded.
