@@ -12,8 +12,8 @@ all: test
 
 # main job: the channel at one corner on the water-fit element
 tone:
-	signoff sim $(CONFIG) channel_tone --corner $(CORNER)
-	$(PYTHON) scripts/tone_spectrum.py build/signoff/padprobe.sim.channel_tone/spec/channel_tone/$(CORNER) build/tone_spectrum_$(CORNER).png
+	signoff sim $(CONFIG) channel_water --corner $(CORNER)
+	$(PYTHON) scripts/tone_spectrum.py build/signoff/padprobe.sim.channel_water/spec/channel_water/$(CORNER) build/tone_spectrum_$(CORNER).png
 
 # one bench at one corner, for example make bench BENCH=ota1_loop
 bench:
@@ -31,8 +31,8 @@ startup:
 
 # the tone around the in-deck trim, Cc one code either way, Rc two codes either way
 trim_sweep:
-	$(PYTHON) scripts/record_run.py trim_sweep $(CORNER) doc/runs/trim_sweep_cc_$(CORNER).txt --at ccoffset=-1,1
-	$(PYTHON) scripts/record_run.py trim_sweep $(CORNER) doc/runs/trim_sweep_rc_$(CORNER).txt --at rcoffset=-2,2
+	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_cc_$(CORNER).txt --at ccoffset=-1,1
+	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_rc_$(CORNER).txt --at rcoffset=-2,2
 
 # burst 6 dB above full scale, then idle: recovery in cycles
 overload:
@@ -47,7 +47,7 @@ mismatch:
 	$(PYTHON) scripts/record_run.py channel_tone typical doc/runs/channel_tone_mismatch.txt --samples 3
 
 # block benches at the crossed corners, recorded in doc/runs
-crossed: layout
+crossed:
 	$(PYTHON) scripts/crossed_corners.py
 
 # the compensation array's GDS, drawn with the klayout module of $PYTHON_EXE

@@ -305,3 +305,37 @@ bias and first stage at slow_cold, vbn is within 1 mV of its final level
 when reset falls (0.45 us). The same shorter run then gave 36.7 dB at
 slow_cold and 38.4 dB at typical.
 
+The delay capacitor is charged while the channel is not ready, so on a
+supply ramp it starts empty and ``ready`` is high until it charges
+(``bias_startup`` prints ``ready_us = -5.0``, the ready edge at the start of
+the ramp). The fix is a capacitor that is empty while not ready, emptied by
+en low. It was checked in ``bias_startup`` (``ready_us`` -2.0 at typical, the
+bias then being up on a 1.43 V supply) but is not in the design yet, because
+the channel runs of this design were made before it. It stands in
+``signoff/pending``.
+
+7.2 Extracted array in the loop
+-------------------------------
+
+With the extracted compensation array in every bench, ``channel_tone`` fell
+to 24.1 dB at typical, 19.6 dB at slow_cold and 24.4 dB at fast_hot (512
+cycles, Rc trimmed to keep Rc Cc at 1.76 ns), with v2 beyond both rails and
+a peak of 17 dB between 8 and 12 MHz. Shorter runs (256 cycles, extracted)
+with Rc moved up gave 32.6 dB at typical (Rc code 7) and 31.3 and 33.1 dB at
+slow_cold (Rc codes 3 and 6). The drawn array adds 87 fF of wiring and up to
+266 fF of bottom-plate capacitance to the Rc node and 214 fF on vg, so vx
+lags further behind vcomp, and with vmain's time constant near 7 ns the
+cancellation's timing error grows past what the loop tolerates. The loop
+calculation (``padprobe/loop.py``) shows the same sensitivity: with vmain at
+2.45 ns a product 20 % short gives a pole radius of 1.14, while at 0.5 ns it
+stays at 0.89. The fix is the faster DAC, and until it is in the loop the
+channel benches simulate the schematic array with the extracted wire loads
+(22.5 fF on vg, 87 fF on the Rc node). The drawn array is signed off on its
+own in ``signoff/compensation_array.toml``.
+
+With the schematic array and those loads, ``channel_tone`` gives 29.0 dB at
+typical, 31.8 dB at slow_cold and 27.5 dB at fast_hot (512 cycles, Rc from
+the bench trim at codes 8, 3 and 9). The first cut's 42.4 dB at typical was
+made with 15 fF on the Rc node and Rc fixed at code 7, so the tone rows are
+listed again in ``signoff/pending``.
+

@@ -229,7 +229,8 @@ that covers it. Findings whose fix is not in the channel yet stand in
        ``ready``, so the loop started railed. The filter is shorted while
        reset is high, OTA1's bias diode takes 20 uA, and ``ready`` is
        delayed by about 100 ns (design notes, section 7.1).
-     - Row ``tone_corners`` (``channel_tone``, every corner).
+     - Row ``tone_corners`` (``channel_tone``, every corner): 31.8 dB at
+       slow_cold against 20.8, still short of 34 and listed.
    * - 22
      - high
      - Rc Cc 10 to 20 % short of twice a 2.45 ns vmain time constant costs
@@ -258,5 +259,7 @@ that covers it. Findings whose fix is not in the channel yet stand in
      - low
      - ``ready`` rose while the supply was still ramping in
        ``bias_startup``.
-     - The supply-ramp run of finding 5 shows the whole start-up.
-     - ``make startup``, listed in ``signoff/pending`` until recorded.
+     - The ready delay added for finding 21 made it worse (ready high at
+       the start of a ramp). The fix is known and listed.
+     - ``bias_startup`` prints ``ready_us``; ``make startup``. Both are
+       listed in ``signoff/pending``.

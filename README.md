@@ -32,94 +32,142 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/padprobe.toml` in a fresh
-clone (the run that `.ci/run` makes), on schematic netlists with junction
-areas and estimated wire loads, at the typical (tt, 1.8 V, 27 C), slow_cold
-(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Each figure is the
-worst over the corners, and the corner that gave it is named. Nothing is
-drawn or extracted yet, and the behavioural model is not built, so the model
-rows are not measured.
+The figures below come from `signoff sim` runs of the benches that
+`signoff run signoff/padprobe.toml` makes, at the typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every
+netlist is a schematic with junction areas and estimated wire loads, and the
+compensation array's wire loads are those of its extracted layout. The drawn
+array itself is signed off in its own configuration (section 3), but the
+channel benches do not simulate its extracted netlist yet. Each figure is
+the worst over the corners, and the corner that gave it is named. The
+behavioural model is not built, so the model rows are not measured.
 
-| Row | Bench | Limit | Worst | Corner | Status |
-|---|---|---|---|---|---|
-| ota1_noise | ota1_noise | <= 8 nV/rtHz | 8.61 | fast_hot | missed (7.33 at typical) |
-| ota1_phase_margin | ota1_loop | >= 55 deg | 99.8 | fast_hot | met |
-| ota1_phase_margin_light | ota1_loop | >= 55 deg | 60.0 | slow_cold | met |
-| ota2_phase_margin | ota2_loop | >= 55 deg | 69.3 | fast_hot | met |
-| comparator_offset | comparator_offset | sigma <= 12 mV | 7.32 | typical, 30 samples | met |
-| bias_startup | bias_startup | <= 5 us | 0.172 | slow_cold | met |
-| cc_dnl | cc_codes | <= 0.5 LSB | 0.063 | slow_cold | met on the schematic only |
-| cc_monotonic | cc_codes | 1 | 1 | all | met on the schematic only |
-| cc_span_low | cc_codes | <= 1.2 pF | 0.0001 | fast_hot | met on the schematic only |
-| cc_span_high | cc_codes | >= 3.0 pF | 3.40 | fast_hot | met on the schematic only |
-| tone_typical | channel_tone | >= 40 dB | 42.4 | typical | met |
-| tone_corners | channel_tone | >= 34 dB | 20.8 | slow_cold | missed (35.2 at fast_hot) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.93 | fast_hot | met |
-| power | channel_tone | <= 1.2 mW | 1.066 | typical | met |
-| dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | not measured, model not built |
-| trim_accuracy | trim_model | <= 1 LSB | | | not measured, trim not built |
-| model_agreement | model_agreement | <= 3 dB | | | not measured, model not built |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 31.9 | typical | missed |
-| dac_settle_comp (project) | dac_settle | <= 6 ns | 20.3 | slow_cold | missed |
-| dac_step_main (project) | dac_settle | <= 3 % | 3.50 | slow_cold | missed |
-| dac_step_comp (project) | dac_settle | <= 3 % | 0.037 | slow_cold | met |
-| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 16 043 | slow_cold | missed |
-| comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | missed |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 7.8 | slow_cold | met |
+| Row | Bench | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|---|
+| ota1_noise | ota1_noise | <= 8 nV/rtHz | 8.71 | fast_hot | schematic | missed (7.46 at typical) |
+| ota1_phase_margin | ota1_loop | >= 55 deg | 99.7 | fast_hot | schematic | met |
+| ota1_phase_margin_light | ota1_loop | >= 55 deg | 59.7 | slow_cold | schematic | met |
+| ota2_phase_margin | ota2_loop | >= 55 deg | 69.3 | fast_hot | schematic | met |
+| comparator_offset | comparator_offset | sigma <= 12 mV | 7.32 | typical, 30 samples | schematic | met |
+| bias_startup | bias_startup | <= 5 us | 0.252 | slow_cold | schematic | met |
+| cc_dnl | cc_codes | <= 0.5 LSB | 0.146 | slow_cold | extracted (compensation_array.toml) | met |
+| cc_monotonic | cc_codes | 1 | 1 | all | extracted (compensation_array.toml) | met |
+| cc_span_low | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted (compensation_array.toml) | met |
+| cc_span_high | cc_codes | >= 3.0 pF | 3.58 | fast_hot | extracted (compensation_array.toml) | met |
+| tone_typical | channel_tone | >= 40 dB | 29.0 | typical | schematic | missed |
+| tone_corners | channel_tone | >= 34 dB | 27.5 | fast_hot | schematic | missed (31.8 at slow_cold) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.62 | fast_hot | schematic | met |
+| power | channel_tone | <= 1.2 mW | 1.089 | typical | schematic | met |
+| dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
+| trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
+| model_agreement | model_agreement | <= 3 dB | | | model | not built |
+| tone_gel (project) | channel_tone | >= 34 dB | 26.7 | typical | schematic | missed |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 38.1 | typical | schematic | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 31.1 | typical | schematic | missed |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 15.6 | fast_hot | schematic | missed (11.1 at typical) |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 33.1 | typical | schematic | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 20.3 | slow_cold | schematic | missed |
+| dac_step_main (project) | dac_settle | <= 3 % | 3.50 | slow_cold | schematic | missed |
+| dac_step_comp (project) | dac_settle | <= 3 % | 0.037 | slow_cold | schematic | met |
+| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 16 043 | slow_cold | schematic | missed |
+| comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | schematic | missed |
+| cc_dnl_mismatch, cc_monotonic_mismatch (project) | cc_codes | <= 0.5 LSB, 1 | | typical, 10 samples | schematic | run by CI |
 
-The verdict of that run is SIGNOFF OPEN: every missed row and every part
-not built yet is in `signoff/pending` with its reason, and nothing else
-failed. CI took 23 minutes on 8 cores.
+Every missed row and every part not built yet is in `signoff/pending` with
+its reason, so the verdict of the sign-off run is SIGNOFF OPEN. The slow_cold
+collapse of the first cut (20.8 dB) is mended (31.8 dB), but the loop does
+not hold its rows with the present DAC (design notes, sections 7.1 and 7.2).
+The trim codes of each run are printed with its figures: Cc 31 and Rc 8 for
+the water fit at typical, 26 and 3 at slow_cold, 36 and 9 at fast_hot.
 
-The output spectrum of the typical run (channel_tone, typical, schematic,
-Cc code 31, Rc code 7) is shown below. The channel starts every run with en
-low, and ready rises 47 ns after en (73 ns at slow_cold, 35 ns at
-fast_hot).
+## 3. Compensation array layout
 
-![Output spectrum, channel_tone at typical](doc/figures/tone_spectrum_typical.png)
+The compensation array is drawn by `layout/compensation_array.py` with
+KLayout's Python module (`make layout`) and measures 87.1 um x 87.4 um. Its
+63 Cc units and one spare sit in an 8 x 8 array of 5.48 um MIM capacitors,
+surrounded by a ring of 36 dummy units with both plates on vss. The MSB takes
+one colour of a checkerboard and bits 0 to 4 the other, each bit
+point-symmetric about the centre. The top plates join vg through a met4 mesh,
+and each bottom plate drops to a met1 track under its column, with grounded
+met1 lines between neighbouring tracks. The switch row with the code
+inverters lies under the array, and Rc is 15 res_high_po units in two
+columns to its right.
 
-## 3. Use
+The pins are placed as given in the following table.
+
+| Pin | Layer | Place |
+|---|---|---|
+| vg | met4 | top edge, centre |
+| drive | met4 | right edge, bottom |
+| ccode0 .. ccode5, rcode0 .. rcode3 | met2 | bottom edge |
+| vdd, vss | met1 | rails of the switch row, left edge |
+
+`signoff run signoff/compensation_array.toml` finds no DRC error in the
+KLayout deck or in Magic's full rules, matches the layout to
+`cells/compensation_array.spice` with netgen, and holds the Cc rows on the
+extracted netlist (capacitance only) at every corner: DNL at most 0.15 LSB,
+monotonic, and a span from 32 fF to 3.58 pF at fast_hot. The extracted wire
+load is 22.5 fF on vg and 87 fF on the Rc node, which the channel benches add
+to the schematic array. A planted layout fault (one MSB unit wired to bit 4)
+is caught by the extracted DNL row.
+
+![Compensation array layout](doc/figures/compensation_array_layout.png)
+
+## 4. Use
 
 The main job runs the whole channel on transistors at the typical corner on
-the water-fit element, prints the in-band SQNR and writes the output spectrum
-to `build/tone_spectrum_typical.png` (about 15 minutes on one core):
+the water-fit element, trims Cc and Rc, prints the in-band SQNR and the trim
+codes, and writes the output spectrum to `build/tone_spectrum_typical.png`
+(about 30 minutes of one core):
 
     make tone
 
-The tests are the command that CI runs: the unit tests of the measurement
-code, then `signoff run` on every configuration in `signoff/`, then the
-pending list:
+The tests are the command that CI runs: the unit tests, the layout, then
+`signoff run` on every configuration in `signoff/`, then the pending list:
 
     bash .ci/run
 
-One bench at one corner, while working:
+Other targets are given in the following table. Their results are recorded
+in `doc/runs/`, failures too.
 
-    make bench BENCH=ota1_loop CORNER=slow_cold
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=ota1_loop CORNER=slow_cold` | one bench at one corner |
+| `make layout` | the compensation array's GDS into `build/gds/` |
+| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
+| `make trim_sweep CORNER=typical` | the tone with Cc one code and Rc two codes either side of the trim |
+| `make startup` | supply ramp over 100 us with en tied to vdd, then the tone and a 40 mV step |
+| `make overload` | a burst 6 dB above full scale, then idle: cycles to normal codes |
+| `make ripple` | the idle channel with 1 mV at 5 MHz on the supply |
+| `make mismatch` | the tone with three fixed-seed mismatch samples at typical |
 
-## 4. Tools
+## 5. Tools
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the sign-off command of
-this machine. `signoff run signoff/padprobe.toml` simulates every bench at
-the typical, slow_cold and fast_hot corners and holds each figure to the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list
-`signoff/pending`, which holds every unmet row and every part of the
-specification that is not built yet.
+the packages in `requirements.txt`, the klayout module of `$PYTHON_EXE` for
+the layout, and `signoff`, the sign-off command of this machine, which runs
+Magic and netgen for the drawn array. `signoff run signoff/padprobe.toml`
+simulates every bench at the typical, slow_cold and fast_hot corners and
+holds each figure to the specification. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list `signoff/pending`, which holds every unmet row
+and every part of the specification that is not built yet.
 
-## 5. Files
+## 6. Files
 
 The project is organised as in the following table.
 
 | Folder | Content |
 |---|---|
 | `cells/` | One block a file, hand-written SPICE subcircuits, and the parents first_stage, integrator, flash_quantizer and padprobe_channel |
-| `benches/` | Plain ngspice testbenches, their post-processing in `benches/post/`, and the element model and channel fixture in `benches/lib/` |
-| `padprobe/` | Measurement code (noise average, phase margin, settling, spectrum, SQNR, Cc DNL) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches, their post-processing in `benches/post/`, the element model and channel fixture in `benches/lib/`, and `channel.py`, which trims the array and runs a whole-channel deck |
+| `layout/` | The compensation array's layout script and its plot |
+| `padprobe/` | Measurement code, the benches' Cc and Rc trim rule, and the loop calculation |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `corners/` | The crossed-corner configuration, outside CI |
 | `tests/` | Unit tests and planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes, recorded attempts at missed limits, and figures |
-| `scripts/` | Spectrum plot and the recorder of long runs |
+| `doc/` | Design review, design notes, recorded runs and attempts, and figures |
+| `scripts/` | Spectrum plot, crossed-corner runs and the recorder of long runs |
 
 The design sources are cited by title and section: the transducer-as-resonator
 principle and the Butterworth-Van Dyke model from An Element-Level
