@@ -109,7 +109,13 @@ def parse(bench, corner, expected, text, status):
     return outcome
 
 
-def run(bench, corner, expected):
+def run(bench, corner, expected, inputs=(), before=None):
+    def moved():
+        return set(changed(before, fingerprint(inputs))) if before is not None else set()
+
+    # sources are compared on both sides of the run, because an edit that is
+    # undone before the last run still leaves runs of another version
+    edited = moved()
     try:
         result = subprocess.run(command(bench, corner), capture_output=True, text=True)
     except OSError as error:
@@ -117,6 +123,9 @@ def run(bench, corner, expected):
     outcome = parse(bench, corner, expected, result.stdout, result.returncode)
     if outcome.failures and result.stderr.strip():
         outcome.failures.append("stderr: " + " / ".join(result.stderr.strip().splitlines()[-3:]))
+    edited |= moved()
+    if edited:
+        outcome.failures.append(f"run on changed sources: {', '.join(sorted(edited))}")
     return outcome
 
 
@@ -201,7 +210,7 @@ def main():
     tree, before = version(inputs), fingerprint(inputs)
     jobs = [(bench, corner) for corner in corners for bench in BENCHES]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = {job: pool.submit(run, *job, rows[job[0]]) for job in jobs}
+        futures = {job: pool.submit(run, *job, rows[job[0]], inputs, before) for job in jobs}
         done = {}
         for job, future in futures.items():
             done[job] = future.result()

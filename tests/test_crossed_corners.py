@@ -191,6 +191,20 @@ def test_changed_sources_are_named(tmp_path):
     assert crossed.changed(after, before) == [str(cells / "b.spice"), str(cells / "c.spice")]
 
 
+def test_run_on_changed_sources_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* first\n")
+    before = crossed.fingerprint([deck])
+    deck.write_text("* second\n")
+    monkeypatch.setattr(crossed, "command", lambda bench, corner: ["printf", OTA2_OUTPUT.replace("%", "%%")])
+    outcome = crossed.run("ota2_loop", "fs_hot_1v98", ["ota2_phase_margin"], [deck], before)
+    assert outcome.figures["pm_deg"] == "71.716"
+    assert outcome.failures == [f"run on changed sources: {deck}"]
+
+    deck.write_text("* first\n")
+    assert crossed.run("ota2_loop", "fs_hot_1v98", ["ota2_phase_margin"], [deck], before).failures == []
+
+
 def test_mixed_versions_are_a_failure():
     text = crossed.record([parse_ota2(OTA2_OUTPUT)], ["fs_hot_1v98"], "commit 0000000", ["cells/b.spice"])
     assert "# Sources: commit 0000000" in text

@@ -32,9 +32,9 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the benches that
-`signoff run signoff/padprobe.toml` makes, at the typical (tt, 1.8 V, 27 C),
-slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every
+The figures below come from `bash .ci/run` in a fresh clone (the run that CI
+makes, 22 minutes on 8 cores), at the typical (tt, 1.8 V, 27 C), slow_cold
+(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every
 netlist is a schematic with junction areas and estimated wire loads, and the
 compensation array's wire loads are those of its extracted layout. The drawn
 array itself is signed off in its own configuration (section 3), but the
@@ -50,13 +50,16 @@ behavioural model is not built, so the model rows are not measured.
 | ota2_phase_margin | ota2_loop | >= 55 deg | 69.3 | fast_hot | schematic | met |
 | comparator_offset | comparator_offset | sigma <= 12 mV | 7.32 | typical, 30 samples | schematic | met |
 | bias_startup | bias_startup | <= 5 us | 0.252 | slow_cold | schematic | met |
-| cc_dnl | cc_codes | <= 0.5 LSB | 0.146 | slow_cold | extracted (compensation_array.toml) | met |
-| cc_monotonic | cc_codes | 1 | 1 | all | extracted (compensation_array.toml) | met |
-| cc_span_low | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted (compensation_array.toml) | met |
-| cc_span_high | cc_codes | >= 3.0 pF | 3.58 | fast_hot | extracted (compensation_array.toml) | met |
+| cc_dnl | cc_codes | <= 0.5 LSB | 0.065 | slow_cold | schematic | met |
+| cc_dnl_extracted | cc_codes | <= 0.5 LSB | 0.146 | slow_cold | extracted (compensation_array.toml) | met |
+| cc_monotonic, cc_monotonic_extracted | cc_codes | 1 | 1 | all | schematic, extracted | met |
+| cc_span_low | cc_codes | <= 1.2 pF | 0.0001 | fast_hot | schematic | met |
+| cc_span_low_extracted | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted (compensation_array.toml) | met |
+| cc_span_high | cc_codes | >= 3.0 pF | 3.40 | fast_hot | schematic | met |
+| cc_span_high_extracted | cc_codes | >= 3.0 pF | 3.58 | fast_hot | extracted (compensation_array.toml) | met |
 | tone_typical | channel_tone | >= 40 dB | 29.0 | typical | schematic | missed |
 | tone_corners | channel_tone | >= 34 dB | 27.5 | fast_hot | schematic | missed (31.8 at slow_cold) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.62 | fast_hot | schematic | met |
+| tone_gain | channel_tone | -3 to +1 dB | -0.62 to -0.29 | fast_hot, slow_cold | schematic | met |
 | power | channel_tone | <= 1.2 mW | 1.089 | typical | schematic | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
@@ -71,7 +74,7 @@ behavioural model is not built, so the model rows are not measured.
 | dac_step_comp (project) | dac_settle | <= 3 % | 0.037 | slow_cold | schematic | met |
 | dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 16 043 | slow_cold | schematic | missed |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | schematic | missed |
-| cc_dnl_mismatch, cc_monotonic_mismatch (project) | cc_codes | <= 0.5 LSB, 1 | | typical, 10 samples | schematic | run by CI |
+| cc_dnl_mismatch, cc_monotonic_mismatch (project) | cc_codes | <= 0.5 LSB, 1 | 0.037, 1 | typical, 10 samples | schematic | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
 its reason, so the verdict of the sign-off run is SIGNOFF OPEN. The slow_cold
