@@ -3,20 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
+from benches.post.channel_tone import FCLK, SETTLE, TONE
 from padprobe import measure
 
-FCLK = 120e6
-SETTLE = 240
+# idle cycles before the burst, as nidle in benches/channel_overload.sp
 IDLE = 80
-AFTER = 160
-FTONE = 21 * FCLK / 512
 
 
 def main():
@@ -24,7 +19,7 @@ def main():
     period = 1 / FCLK
     time, bit_sum, v2 = measure.read_columns(folder / "overload_bits.txt", 3)
     burst_start = (SETTLE + IDLE) * period
-    burst_end = burst_start + 3 / FTONE
+    burst_end = burst_start + 3 / TONE
 
     # idle codes before the burst set what counts as normal
     idle = measure.sample_codes(time, bit_sum, SETTLE * period + 0.9 * period, period, IDLE)
@@ -40,9 +35,3 @@ def main():
     print(f"v2_after_low_v = {v2[window].min():.4f}")
     print(f"v2_after_high_v = {v2[window].max():.4f}")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"channel_overload: {error}")

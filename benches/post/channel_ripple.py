@@ -3,17 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
+from benches.post.channel_tone import CYCLES, FCLK, SETTLE, TONE
 from padprobe import measure
-
-FCLK = 120e6
-CYCLES = 512
-SETTLE = 240
-TONE = 21 * FCLK / CYCLES
 
 
 def main():
@@ -24,9 +17,3 @@ def main():
     print(f"spur_dbfs = {measure.tone_dbfs(codes, FCLK, TONE):.2f}")
     print(f"code_mean = {codes.mean():.4f}")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"channel_ripple: {error}")

@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.post.channel_tone import tone_figures
 from padprobe import measure
@@ -24,9 +21,3 @@ def main():
         for name, value in tone_figures(time, bit_sum, start, vdd).items():
             print(f"{name}_{label} = {value}")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"channel_startup: {error}")

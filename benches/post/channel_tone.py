@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from padprobe import measure
 
@@ -67,9 +64,3 @@ def main():
         print(f"i_{name}_ua = {1e6 * drawn:.2f}")
     print(f"power_mw = {1e3 * vdd * total:.4f}")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"channel_tone: {error}")
