@@ -279,6 +279,18 @@ measures the trim copy in an AC deck of its own, chooses the codes in tested
 Python (``padprobe/capacitance_trim.py``) and then runs the channel deck with
 those codes.
 
+6.4 Trim copy at code 0 and switches in AC
+------------------------------------------
+
+The first Python trim refused the schematic array at code 0, because with
+every bit open almost nothing lies between its ports and the measured
+admittance was -64 pS, a few attofarads of either sign. Capacitance is now
+read from the magnitude of the admittance's imaginary part, and only the Rc
+reading, which is taken with Cc switched in, requires a capacitive branch.
+The known-answer test of the trim first used ngspice's sw element in its
+stand-in array, which stays open in an AC analysis whatever its control
+voltage, so every bit read zero. The stand-in uses level-1 MOS switches.
+
 7. Whole channel at the corners
 ===============================
 
