@@ -1,14 +1,16 @@
-* dac_settle  String DAC steps and settling into the first stage and Cc
+* dac_settle  String DAC steps, settling, vmain time constant and cancellation
 * ----------------------------------------------------------------------------
-* dac_settle.sp  String DAC settling, static steps and tap switch resistance
+* dac_settle.sp  String DAC settling, cancellation, static steps, switches
 * ----------------------------------------------------------------------------
 
 .include cells/first_stage.spice
 .include cells/integrator.spice
 .include benches/lib/element.spice
 
-.param rdesign = 7
+.param rdesign = 4
 .param rise    = 100p
+.param cs_elem = 3p
+.param cm_elem = 731f
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -28,24 +30,25 @@ ibias2   vdd      ibias2  dc 5u
 * Thermometer code
 * ----------------------------------------------------------------------------
 
-* Code 3, then 4 at 60 ns, 3 at 120 ns, 0 at 180 ns, 7 at 240 ns and 0 at
-* 300 ns, with 100 ps edges through 100 Ohm. The series dc sources set static
-* codes for the operating-point runs and stay at zero in the transient.
+* Code 3, then 4 at 60 ns, 3 at 120 ns, 6 at 180 ns, 3 at 240 ns, 0 at
+* 300 ns, 7 at 360 ns and 0 at 420 ns, with 100 ps edges through 100 Ohm.
+* The series dc sources set static codes for the operating-point runs and
+* stay at zero in the transient.
 .param high = {vdd}
-vt1 tp1 tq1 pwl(0 {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt2 tp2 tq2 pwl(0 {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt3 tp3 tq3 pwl(0 {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt4 tp4 tq4 pwl(0 0 60n 0 {60n+rise} {high} 120n {high} {120n+rise} 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt5 tp5 tq5 pwl(0 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt6 tp6 tq6 pwl(0 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vt7 tp7 tq7 pwl(0 0 240n 0 {240n+rise} {high} 300n {high} {300n+rise} 0)
-vb1 bp1 bq1 pwl(0 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb2 bp2 bq2 pwl(0 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb3 bp3 bq3 pwl(0 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb4 bp4 bq4 pwl(0 {high} 60n {high} {60n+rise} 0 120n 0 {120n+rise} {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb5 bp5 bq5 pwl(0 {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb6 bp6 bq6 pwl(0 {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
-vb7 bp7 bq7 pwl(0 {high} 240n {high} {240n+rise} 0 300n 0 {300n+rise} {high})
+vt1 tp1 tq1 pwl(0 {high} 300n {high} {300n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt2 tp2 tq2 pwl(0 {high} 300n {high} {300n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt3 tp3 tq3 pwl(0 {high} 300n {high} {300n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt4 tp4 tq4 pwl(0 0 60n 0 {60n+rise} {high} 120n {high} {120n+rise} 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt5 tp5 tq5 pwl(0 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt6 tp6 tq6 pwl(0 0 180n 0 {180n+rise} {high} 240n {high} {240n+rise} 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vt7 tp7 tq7 pwl(0 0 360n 0 {360n+rise} {high} 420n {high} {420n+rise} 0)
+vb1 bp1 bq1 pwl(0 0 300n 0 {300n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb2 bp2 bq2 pwl(0 0 300n 0 {300n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb3 bp3 bq3 pwl(0 0 300n 0 {300n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb4 bp4 bq4 pwl(0 {high} 60n {high} {60n+rise} 0 120n 0 {120n+rise} {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb5 bp5 bq5 pwl(0 {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb6 bp6 bq6 pwl(0 {high} 180n {high} {180n+rise} 0 240n 0 {240n+rise} {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
+vb7 bp7 bq7 pwl(0 {high} 360n {high} {360n+rise} 0 420n 0 {420n+rise} {high})
 vst1 tq1 0 dc 0
 vst2 tq2 0 dc 0
 vst3 tq3 0 dc 0
@@ -82,9 +85,11 @@ rb7 bp7 tb7 100
 xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp
 +       vdd_dac 0  string_dac
 
-* first stage with the water-fit element at Cs 3.0 pF, echo idle
-xfirst  vmain vg vg v1 ibias1 en reset vdd 0  first_stage
-xelem   vg 0 echo  bvd_element cs=3p
+* The element, the array and the wire meet at vg. vfeed carries the charge
+* that reaches the first stage's feedback network (Cf, Rf and OTA1's input).
+xfirst  vmain vgf vgf v1 ibias1 en reset vdd 0  first_stage
+vfeed   vg    vgf   dc 0
+xelem   vg 0 echo  bvd_element cs={cs_elem} cm={cm_elem}
 vecho   echo 0 dc 0
 
 * integrator on v1
@@ -103,6 +108,19 @@ vr0 r0 0 dc {vdd*(rdesign % 2)}
 vr1 r1 0 dc {vdd*(floor(rdesign/2) % 2)}
 vr2 r2 0 dc {vdd*(floor(rdesign/4) % 2)}
 vr3 r3 0 dc {vdd*(floor(rdesign/8) % 2)}
+
+* Trim copy of the array: its capacitance is read from drive to an AC-ground
+* vg, as in the channel's trim, so the parasitics at the vg pin stay out.
+vsup_cal  vdd_cal  0       dc {vdd}
+vcal_in   cal_in   0       dc {vdd/2} ac 0
+vcal_vg   cal_vg   0       dc {vdd/2}
+vcal0 cal0 0 dc 0
+vcal1 cal1 0 dc 0
+vcal2 cal2 0 dc 0
+vcal3 cal3 0 dc 0
+vcal4 cal4 0 dc 0
+vcal5 cal5 0 dc 0
+xcal  cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 r0 r1 r2 r3 vdd_cal 0  compensation_array
 
 * estimated wire loads, as in the channel
 cwire_vmain  vmain  0  20f
@@ -123,32 +141,137 @@ cwire_tb5    tb5    0  15f
 cwire_tb6    tb6    0  15f
 cwire_tb7    tb7    0  15f
 
-* switch resistance probe into the buffer input, off in the transient
-iprobe_comp 0 xdac.selc dc 0
+* small-signal drives, off in the transient: a current into the buffer
+* input moves both taps, one into vcomp reads the buffer's output impedance
+iprobe_comp  0  xdac.selc  dc 0 ac 0
+iprobe_out   0  vcomp      dc 0 ac 0
 
 .control
+set num_threads=1
 let supply = @vrest[dc]
 
 * ----------------------------------------------------------------------------
-* Step response, Cc at full scale
+* Step response, Cs 3.0 pF, Cc at full scale
 * ----------------------------------------------------------------------------
 
 save v(vmain) v(vcomp) vsupply#branch
-tran 10p 360n 0 10p
+tran 10p 480n 0 10p
 let idac = -vsupply#branch
 wrdata dac_settle.txt v(vmain) v(vcomp) idac
 
 * ----------------------------------------------------------------------------
-* Step response, Cc at code 32 (trimmed for Cs near 2 pF)
+* Cs 2.0 pF with its motional branch open, Cc trimmed
 * ----------------------------------------------------------------------------
 
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-tran 10p 360n 0 10p
-wrdata dac_trim.txt v(vmain) v(vcomp)
+* The motional branch would add its own current to the charge that reaches
+* the first stage, so its capacitor is made negligible here.
+alterparam cs_elem = 2p
+alterparam cm_elem = 1e-21
+reset
+
+* Every bit of the trim copy is measured at 5 MHz, and Cc gets the code
+* nearest Cs less one LSB, the rule of the channel benches. Results live in
+* the const plot, because every analysis opens a plot of its own.
+setplot const
+let csc = 2p
+alter @vcal_in[acmag] = 1
+let capacitance = vector(7)
+ac lin 1 5meg 5meg
+set acplot = $curplot
+let cnow = abs(imag(vcal_vg#branch))/(2*pi*5e6)
+setplot const
+let capacitance[0] = {$acplot}.cnow
+destroy $acplot
+let bit = 1
+foreach source vcal0 vcal1 vcal2 vcal3 vcal4 vcal5
+  setplot const
+  alter $source dc = supply
+  ac lin 1 5meg 5meg
+  set acplot = $curplot
+  let cnow = abs(imag(vcal_vg#branch))/(2*pi*5e6)
+  setplot const
+  let capacitance[bit] = {$acplot}.cnow - capacitance[0]
+  destroy $acplot
+  alter $source dc = 0
+  let bit = bit + 1
+end
+alter @vcal_in[acmag] = 0
+setplot const
+let best = 0
+let error = 1
+let code = 0
+while code < 64
+  let cap = capacitance[0]
+  let rest = code
+  let index = 0
+  while index < 6
+    let cap = cap + capacitance[index + 1]*(rest - 2*floor(rest/2))
+    let rest = floor(rest/2)
+    let index = index + 1
+  end
+  if abs(cap - csc) < error
+    let error = abs(cap - csc)
+    let best = code
+  end
+  let code = code + 1
+end
+let trim = best - 1
+echo "cc_code = $&trim"
+let rest = trim
+foreach source vc0 vc1 vc2 vc3 vc4 vc5
+  alter $source dc = supply*(rest - 2*floor(rest/2))
+  let rest = floor(rest/2)
+end
+
+* vmain behind vcomp, moved through the buffer input, and the trim copy at
+* the trimmed codes, both at 20 MHz. vmain is taken from the vcomp
+* node, so the buffer's own output resistance is common to both paths and
+* drops out of the cancellation: Rc_total is the series resistance from
+* vcomp to vg, read on the trim copy like the channel's Rc Cc product.
+let rest = trim
+foreach source vcal0 vcal1 vcal2 vcal3 vcal4 vcal5
+  alter $source dc = supply*(rest - 2*floor(rest/2))
+  let rest = floor(rest/2)
+end
+alter @iprobe_comp[acmag] = 1u
+alter @vcal_in[acmag] = 1
+ac lin 1 20meg 20meg
+set acplot = $curplot
+let hmain = v(vmain)/v(vcomp)
+let yarray = vcal_vg#branch
+setplot const
+let fsmall = 20e6
+let tau_main = -imag({$acplot}.hmain)/(2*pi*fsmall*real({$acplot}.hmain))
+let rc_total = real(1/{$acplot}.yarray)
+let cc_total = abs(imag({$acplot}.yarray))/(2*pi*fsmall)
+destroy $acplot
+alter @iprobe_comp[acmag] = 0
+alter @vcal_in[acmag] = 0
+
+* buffer output impedance in band
+alter @iprobe_out[acmag] = 1
+ac lin 1 5meg 5meg
+set acplot = $curplot
+let zout_now = abs(v(vcomp))
+setplot const
+let zout = {$acplot}.zout_now
+destroy $acplot
+alter @iprobe_out[acmag] = 0
+
+setplot new
+let index = vector(1)
+let tau_main = const.tau_main
+let rc_total = const.rc_total
+let cc_total = const.cc_total
+let zout = const.zout
+setscale index
+wrdata dac_small.txt tau_main rc_total cc_total zout
+
+* 1- and 3-code steps for the uncancelled charge
+delete all
+save v(vmain) v(vcomp) vfeed#branch
+tran 10p 300n 0 10p
+wrdata dac_trim.txt v(vmain) v(vcomp) vfeed#branch
 
 * ----------------------------------------------------------------------------
 * Static levels and tap switch resistance at every code
@@ -177,7 +300,7 @@ while code < 8
   alter vsb5 dc = -supply*(code >= 5)
   alter vsb6 dc = -supply*(code >= 6)
   alter vsb7 dc = -supply*(code >= 7)
-  let tap_comp = 29 + 4*code
+  let tap_comp = 5 + 2*code
   set tap_comp = $&tap_comp
 
   alter iprobe_comp dc = 0
