@@ -61,14 +61,19 @@ XMdete       sense   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 * first inverter is long to limit its crowbar current on the slow sense edge
 XMinv1n      early   sense   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMinv1p      early   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMbufn       rise    early   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMbufp       rise    early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 
 * Ready is held about 100 ns past the core, because OTA1's tail gates (about
 * 2 pF behind its 20 uA diode) must reach their level before the loop starts.
-XRdelay      early   late    vss  sky130_fd_pr__res_high_po_0p35 l=197                                                     $ 200 kOhm
+* The delay capacitor holds the not-ready level when it is empty, so a
+* supply ramp starts with reset asserted, and en low empties it at once.
+XRdelay      rise    late    vss  sky130_fd_pr__res_high_po_0p35 l=197                                                     $ 200 kOhm
 XCdelay      late    vss     sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                       $ 0.9 pF
-XMinv2n      ready   late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
-XMinv2p      ready   late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv3n      reset   ready   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv3p      reset   ready   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv2n      reset   late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
+XMinv2p      reset   late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv3n      ready   reset   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv3p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 
 .ends constant_gm_bias
