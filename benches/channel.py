@@ -15,11 +15,6 @@ sys.path.insert(0, str(ROOT))
 from padprobe import capacitance_trim as trim  # noqa: E402
 from padprobe.measure import MeasureError  # noqa: E402
 
-# Rc times Cc at the trimmed code. It puts Rc at code 7 for Cs 2 pF at typical,
-# the code the channel ran best at; twice vmain's time constant is the target
-# once vmain is fast.
-RC_PRODUCT = 2.29e-9
-
 WATER = {"cs_elem": "2p", "cm_elem": "731f", "lm_elem": "1.6m", "rm_elem": "9.44k"}
 OFFSETS = ("ccoffset", "rcoffset")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -97,8 +92,8 @@ def admittances(folder, header, netlist, vdd, cases):
         raise MeasureError(f"the trim copy printed no admittance for {error}") from None
 
 
-def trim_codes(folder, header, netlist, vdd, cs, offsets):
-    """Cc nearest Cs less one LSB, then Rc so that Rc Cc is RC_PRODUCT."""
+def trim_codes(folder, header, netlist, vdd, cs, offsets, product_at):
+    """Cc nearest Cs less one LSB, then Rc so that Rc Cc is nearest product_at(cc)."""
     cases = {"czero": (0, 0)} | {f"cbit{k}": (1 << k, 0) for k in range(6)}
     found = admittances(folder, header, netlist, vdd, cases)
     c_zero = trim.capacitance(found["czero"])
@@ -112,10 +107,63 @@ def trim_codes(folder, header, netlist, vdd, cs, offsets):
     found = admittances(folder, header, netlist, vdd, cases)
     r_zero = trim.resistance(found["rzero"])
     r_steps = trim.bit_steps(r_zero, [trim.resistance(found[f"rbit{k}"]) for k in range(4)])
-    rc = trim.rc_code(r_zero, r_steps, c_trim, RC_PRODUCT) + offsets["rcoffset"]
+    rc = trim.rc_code(r_zero, r_steps, c_trim, product_at(cc)) + offsets["rcoffset"]
     if not 0 <= rc < 16:
         raise MeasureError(f"Rc code {rc} is outside 0 to 15")
     return cc, rc, c_zero, c_trim, trim.code_value(r_zero, r_steps, rc) * c_trim
+
+
+# ----------------------------------------------------------------------------
+# vmain's time constant
+# ----------------------------------------------------------------------------
+
+# The DAC rests at code 3 with OTA1 as vmain's load, its virtual ground on
+# Cs and on the array at the trimmed Cc, so that OTA1's input capacitance is
+# bootstrapped as in the loop. A small current into the buffer input moves
+# vcomp, and vmain follows through the divider.
+TAU_COPY = """* vmain behind vcomp
+.include {header}
+.include {netlist}
+.include {first_stage}
+vsup_tau    vdd_tau    0  {{vdd}}
+ven_tau     en_tau     0  {{vdd}}
+vreset_tau  reset_tau  0  0
+vhigh_tau   high_tau   0  {{vdd}}
+ibias_tau   vdd_tau    ibias_tau   dc 5u
+ibias1_tau  vdd_tau    ibias1_tau  dc 20u
+xdac_tau    high_tau high_tau high_tau 0 0 0 0 0 0 0 high_tau high_tau high_tau high_tau
++           en_tau ibias_tau vmain_tau vcomp_tau vdd_tau 0  string_dac
+xfirst_tau  vmain_tau vg_tau vg_tau v1_tau ibias1_tau en_tau reset_tau vdd_tau 0  first_stage
+xarray_tau  vcomp_tau vg_tau {ccode} {rcode} vdd_tau 0  compensation_array
+cs_tau      vg_tau     0  {cs}
+cwire_tau   vmain_tau  0  20f
+iprobe_tau  0  xdac_tau.selc  dc 0 ac 1u
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 20meg 20meg
+let hmain = v(vmain_tau) / v(vcomp_tau)
+let tau_main = -imag(hmain) / (2 * pi * 20e6 * real(hmain))
+print tau_main
+.endc
+.end
+"""
+
+
+def vmain_time_constant(folder, header, netlist, vdd, cs, cc, rc=7, first_stage=ROOT / "cells/first_stage.spice"):
+    """vmain's time constant behind vcomp at 20 MHz, read on a copy of the DAC."""
+    ccode = " ".join("high_tau" if cc >> k & 1 else "0" for k in range(6))
+    rcode = " ".join("high_tau" if rc >> k & 1 else "0" for k in range(4))
+    text = TAU_COPY.format(header=header, netlist=netlist, first_stage=first_stage, ccode=ccode, rcode=rcode,
+                           cs=repr(cs))
+    printed = re.search(r"^tau_main\s*=\s*(\S+)\s*$", run_ngspice(folder, "vmain_tau", text), re.M)
+    try:
+        tau = float(printed.group(1))
+    except (AttributeError, ValueError):
+        raise MeasureError("the DAC copy printed no vmain time constant") from None
+    if not 0 < tau < 1e-7:
+        raise MeasureError(f"vmain's time constant {tau:g} s is not a single fast pole")
+    return tau
 
 
 # ----------------------------------------------------------------------------
@@ -133,8 +181,16 @@ def main():
     element = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in WATER.items()}
     offsets = {name: int(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
 
-    cc, rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd,
-                                                 spice_number(element["cs_elem"]), offsets)
+    # Rc Cc = 2 tau_main cancels Cs for any vcomp waveform
+    cs = spice_number(element["cs_elem"])
+    tau = {}
+
+    def product_at(cc):
+        tau["main"] = vmain_time_constant(folder, header, netlist, vdd, cs, cc)
+        return 2 * tau["main"]
+
+    cc, rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd, cs, offsets, product_at)
+    print(f"tau_main_ns = {1e9 * tau['main']:.4f}")
     print(f"cc_code = {cc}")
     print(f"rc_code = {rc}")
     print(f"cc_zero_ff = {1e15 * c_zero:.2f}")

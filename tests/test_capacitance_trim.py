@@ -123,21 +123,23 @@ def stand_in(tmp_path, units):
     return header, netlist
 
 
-def test_deck_trim_two_picofarads(tmp_path, monkeypatch):
-    monkeypatch.setattr(channel, "RC_PRODUCT", 1.5e-9)
+def test_deck_trim_two_picofarads(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    asked = []
     cc, rc, c_zero, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12,
-                                                         {"ccoffset": 0, "rcoffset": 0})
+                                                         {"ccoffset": 0, "rcoffset": 0},
+                                                         lambda code: asked.append(code) or 1.5e-9)
+    assert asked == [32]
     assert (cc, rc) == (32, 5)
     assert c_zero == pytest.approx(10e-15, rel=1e-3)
     assert c_trim == pytest.approx(1.93e-12, rel=1e-3)
     assert product == pytest.approx(800 * 1.93e-12, rel=2e-3)
 
 
-def test_deck_trim_offsets_and_heavy_msb(tmp_path, monkeypatch):
-    monkeypatch.setattr(channel, "RC_PRODUCT", 1.5e-9)
+def test_deck_trim_offsets_and_heavy_msb(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 35.2))
-    cc, rc, *_ = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.1e-12, {"ccoffset": -2, "rcoffset": 3})
+    cc, rc, *_ = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.1e-12, {"ccoffset": -2, "rcoffset": 3},
+                                    lambda cc: 1.5e-9)
     # nearest 32, trimmed 31, offset 29 (1.75 pF asks 857 Ohm, code 6), Rc offset to 9
     assert (cc, rc) == (29, 9)
 
@@ -145,7 +147,59 @@ def test_deck_trim_offsets_and_heavy_msb(tmp_path, monkeypatch):
 def test_deck_trim_offset_off_the_array_fails(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
     with pytest.raises(MeasureError, match="outside 0 to 15"):
-        channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12, {"ccoffset": 0, "rcoffset": 20})
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12, {"ccoffset": 0, "rcoffset": 20}, lambda cc: 1.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Known-answer deck: vmain's time constant on a stand-in DAC
+# ----------------------------------------------------------------------------
+
+# vcomp copies the buffer input, which the probe current drives through 1 kOhm.
+# vmain sits behind an equal divider (1 kOhm Thevenin) and 0.5 kOhm on
+# 2 pF, with 0.1 pF of first stage and the deck's 20 fF of wire:
+# tau = 1.5 kOhm x 2.12 pF = 3.18 ns.
+DAC_STAND_IN = """
+.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp vdd vss
+rsel   selc   vss   1k
+ebuf   vcomp  vss   selc vss 1
+rtop   vcomp  vd    2k
+rbot   vd     vss   2k
+rf     vd     vmain 500
+cf     vmain  vss   {cf}
+.ends string_dac
+"""
+
+FIRST_STAGE_STAND_IN = """
+.subckt first_stage vmain vg fb v1 ibias en reset vdd vss
+cin    vmain  vss   100f
+rvg    vg     vss   1k
+.ends first_stage
+"""
+
+
+def dac_stand_in(tmp_path, filter_capacitance="2p"):
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    netlist.write_text(netlist.read_text() + DAC_STAND_IN.replace("{cf}", filter_capacitance))
+    (tmp_path / "first_stage.spice").write_text(FIRST_STAGE_STAND_IN)
+    return header, netlist
+
+
+def test_vmain_time_constant_known_answer(tmp_path):
+    header, netlist = dac_stand_in(tmp_path)
+    tau = channel.vmain_time_constant(tmp_path, header, netlist, 1.8, 2e-12, 31, 7, tmp_path / "first_stage.spice")
+    assert tau == pytest.approx(1.5e3 * 2.12e-12, rel=2e-3)
+
+
+def test_vmain_time_constant_of_a_slow_tap_fails(tmp_path):
+    header, netlist = dac_stand_in(tmp_path, filter_capacitance="2n")
+    with pytest.raises(MeasureError, match="not a single fast pole"):
+        channel.vmain_time_constant(tmp_path, header, netlist, 1.8, 2e-12, 31, 7, tmp_path / "first_stage.spice")
+
+
+def test_vmain_time_constant_without_a_dac_fails(tmp_path):
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    with pytest.raises(MeasureError):
+        channel.vmain_time_constant(tmp_path, header, netlist, 1.8, 2e-12, 31, 7, tmp_path / "first_stage.spice")
 
 
 def test_spice_numbers():
