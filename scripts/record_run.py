@@ -4,9 +4,25 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "signoff/padprobe.toml"
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"record_run.py: git describe failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def netlists():
+    cells = tomllib.loads(Path(CONFIG).read_text()).get("cell", [])
+    drawn = sorted(cell["name"] for cell in cells if "layout" in cell)
+    if not drawn:
+        return "schematic for every cell"
+    return f"extracted for {', '.join(drawn)}, schematic for the rest"
 
 
 def main():
@@ -16,7 +32,9 @@ def main():
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + sys.argv[4:]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = [
-        f"# {bench} at {corner}, schematic netlists with the compensation array extracted, written by scripts/record_run.py",
+        f"# {bench} at {corner}, written by scripts/record_run.py",
+        f"# commit: {commit()}",
+        f"# netlists: {netlists()}",
         f"# command: {' '.join(command)}",
         f"# exit status: {result.returncode}",
         "",
