@@ -11,8 +11,8 @@
 
 xarray drive vg c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 vdd 0 compensation_array
 
-* the drive sits at the vcomp buffer's mid-range level
-vdrive drive 0 dc {0.6*vdd} ac 1
+* the drive sits at vcomp's level between codes 3 and 4
+vdrive drive 0 dc {vdd/3} ac 1
 vvg    vg    0 dc {vdd/2}
 vsupply vdd  0 dc {vdd}
 

@@ -56,11 +56,13 @@ def run_ngspice(folder, name, text):
 # Trim copy of the compensation array
 # ----------------------------------------------------------------------------
 
+# The drive rests at vcomp's level between codes 3 and 4, because the Rc
+# bypass switches' resistance depends on it.
 TRIM_COPY = """* trim copy of the compensation array
 .include {header}
 .include {netlist}
 vsup_cal  vdd_cal  0  {{vdd}}
-vcal_in   cal_in   0  dc {{vdd / 2}} ac 1
+vcal_in   cal_in   0  dc {{vdd / 3}} ac 1
 vcal_vg   cal_vg   0  dc {{vdd / 2}}
 {pins}
 xcal cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 rcal0 rcal1 rcal2 rcal3 vdd_cal 0 compensation_array

@@ -112,7 +112,7 @@ vr3 r3 0 dc {vdd*(floor(rdesign/8) % 2)}
 * Trim copy of the array: its capacitance is read from drive to an AC-ground
 * vg, as in the channel's trim, so the parasitics at the vg pin stay out.
 vsup_cal  vdd_cal  0       dc {vdd}
-vcal_in   cal_in   0       dc {vdd/2} ac 0
+vcal_in   cal_in   0       dc {vdd/3} ac 0
 vcal_vg   cal_vg   0       dc {vdd/2}
 vcal0 cal0 0 dc 0
 vcal1 cal1 0 dc 0

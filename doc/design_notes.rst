@@ -317,14 +317,13 @@ bias and first stage at slow_cold, vbn is within 1 mV of its final level
 when reset falls (0.45 us). The same shorter run then gave 36.7 dB at
 slow_cold and 38.4 dB at typical.
 
-The delay capacitor is charged while the channel is not ready, so on a
-supply ramp it starts empty and ``ready`` is high until it charges
-(``bias_startup`` prints ``ready_us = -5.0``, the ready edge at the start of
-the ramp). The fix is a capacitor that is empty while not ready, emptied by
-en low. It was checked in ``bias_startup`` (``ready_us`` -2.0 at typical, the
-bias then being up on a 1.43 V supply) but is not in the design yet, because
-the channel runs of this design were made before it. It stands in
-``signoff/pending``.
+The first delay capacitor was charged while the channel was not ready, so on
+a supply ramp it started empty and ``ready`` was high until it charged
+(``bias_startup`` printed ``ready_us = -5.0``, the ready edge at the start of
+the ramp). The capacitor now holds the not-ready level when it is empty and
+is emptied by en low (``XMempty``), so reset is asserted from the start of a
+ramp. ``bias_startup`` at typical gives ``ready_us = -2.03``: ready rises
+while the supply passes 1.44 V, with the bias already settled.
 
 7.2 Extracted array in the loop
 -------------------------------
