@@ -153,6 +153,25 @@ recovery after every code change. With buffered taps the pairs drive only a
 gate, so the resistance sets no time constant of its own. The row
 ``dac_tg_ron`` stays unmet and listed.
 
+3.9 Third DAC: a fast vmain from a compensated divider
+------------------------------------------------------
+
+The divider of section 3.7 left vmain at about 7 ns in the channel, and the
+extracted array's extra lag on the Rc node then broke the cancellation
+(section 7.2). vmain is now divided from the vcomp node by a compensated
+divider (67 kOhm units, 2.13 pF across the upper leg) and filtered by 0.70
+kOhm into 2.0 pF, so that tau_main is about Rf Cf / 2 and OTA1's 0.1 to 0.3
+pF is a small part of it. ``dac_settle`` gives tau_main = 0.61 ns at
+fast_hot and 0.96 ns at slow_cold (schematic, Cs 2.0 pF, Cc trimmed). The
+filter is res_high_po and MIM like Rc and Cc, so the ratio of the two time
+constants holds over process and temperature at a fixed code. The string is
+36 units at 25 uA, the vcomp buffer has a pfet_01v8_lvt pair and a class-AB
+output (81 to 97 Ohm at 5 MHz), and the DAC draws 86 to 117 uA. The static
+vmain steps are within 0.78 % of vdd/36 at every corner. Settling of a
+7-code step with Cc at full scale is still 10 to 14 ns against 6 ns (three
+attempts in ``doc/attempts``), and the 1 um tap pairs reach 4.8 to 29 kOhm,
+because the selected tap drives one gate and wider pairs slow the string.
+
 4. Whole channel
 ================
 
