@@ -63,7 +63,7 @@ TRIM_COPY = """* trim copy of the compensation array
 .include {netlist}
 vsup_cal  vdd_cal  0  {{vdd}}
 vcal_in   cal_in   0  dc {{vdd / 3}} ac 1
-vcal_vg   cal_vg   0  dc {{vdd / 2}}
+vcal_vg   cal_vg   0  dc {{vdd / 2}} ac 0
 {pins}
 xcal cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 rcal0 rcal1 rcal2 rcal3 vdd_cal 0 compensation_array
 .control
@@ -75,8 +75,12 @@ set numdgt=12
 """
 
 
-def admittances(folder, header, netlist, vdd, cases):
-    """Admittance from drive to vg for each named case of Cc and Rc codes."""
+def admittances(folder, header, netlist, vdd, cases, reverse=False):
+    """Admittance of the array for each named case of Cc and Rc codes.
+
+    Forward is the current into vg per volt on the drive; reverse, the current
+    out of vg per volt on vg. The other port is held at AC ground.
+    """
     pins = "\n".join([f"vcal{k}  cal{k}  0  0" for k in range(6)] + [f"vrcal{k}  rcal{k}  0  0" for k in range(4)])
     steps = []
     for name, (cc, rc) in cases.items():
@@ -86,16 +90,26 @@ def admittances(folder, header, netlist, vdd, cases):
             steps.append(f"alter vrcal{k} dc = {vdd * (rc >> k & 1)}")
         steps += ["ac lin 1 5meg 5meg", f"let re_{name} = real(vcal_vg#branch)",
                   f"let im_{name} = imag(vcal_vg#branch)", f"print re_{name} im_{name}"]
+        if reverse:
+            # the branch current of vcal_vg flows into the array's vg port
+            steps += ["alter @vcal_in[acmag] = 0", "alter @vcal_vg[acmag] = 1", "ac lin 1 5meg 5meg",
+                      f"let back_re_{name} = -real(vcal_vg#branch)", f"let back_im_{name} = -imag(vcal_vg#branch)",
+                      f"print back_re_{name} back_im_{name}", "alter @vcal_in[acmag] = 1", "alter @vcal_vg[acmag] = 0"]
     text = TRIM_COPY.format(header=header, netlist=netlist, pins=pins, steps="\n".join(steps))
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", run_ngspice(folder, f"trim_{len(cases)}", text), re.M))
     try:
-        return {name: complex(float(printed[f"re_{name}"]), float(printed[f"im_{name}"])) for name in cases}
+        found = {name: complex(float(printed[f"re_{name}"]), float(printed[f"im_{name}"])) for name in cases}
+        if reverse:
+            back = {name: complex(float(printed[f"back_re_{name}"]), float(printed[f"back_im_{name}"]))
+                    for name in cases}
+            return found, back
     except (KeyError, ValueError) as error:
         raise MeasureError(f"the trim copy printed no admittance for {error}") from None
+    return found
 
 
 def trim_codes(folder, header, netlist, vdd, cs, offsets, product_at):
-    """Cc nearest Cs less one LSB, then Rc so that Rc Cc is nearest product_at(cc)."""
+    """Cc nearest Cs less one LSB, then the Rc code whose cancellation product is nearest product_at(cc)."""
     cases = {"czero": (0, 0)} | {f"cbit{k}": (1 << k, 0) for k in range(6)}
     found = admittances(folder, header, netlist, vdd, cases)
     c_zero = trim.capacitance(found["czero"])
@@ -105,14 +119,13 @@ def trim_codes(folder, header, netlist, vdd, cs, offsets, product_at):
         raise MeasureError(f"Cc code {cc} is outside 0 to 63")
     c_trim = trim.code_value(c_zero, c_steps, cc)
 
-    cases = {"rzero": (cc, 0)} | {f"rbit{k}": (cc, 1 << k) for k in range(4)}
-    found = admittances(folder, header, netlist, vdd, cases)
-    r_zero = trim.resistance(found["rzero"])
-    r_steps = trim.bit_steps(r_zero, [trim.resistance(found[f"rbit{k}"]) for k in range(4)])
-    rc = trim.rc_code(r_zero, r_steps, c_trim, product_at(cc)) + offsets["rcoffset"]
+    cases = {f"rc{code}": (cc, code) for code in range(16)}
+    forward, reverse = admittances(folder, header, netlist, vdd, cases, reverse=True)
+    products = [trim.cancellation_product(forward[f"rc{code}"], reverse[f"rc{code}"]) for code in range(16)]
+    rc = trim.rc_code(products, product_at(cc)) + offsets["rcoffset"]
     if not 0 <= rc < 16:
         raise MeasureError(f"Rc code {rc} is outside 0 to 15")
-    return cc, rc, c_zero, c_trim, trim.code_value(r_zero, r_steps, rc) * c_trim
+    return cc, rc, c_zero, c_trim, products[rc]
 
 
 # ----------------------------------------------------------------------------

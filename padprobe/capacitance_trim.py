@@ -39,6 +39,23 @@ def resistance(admittance):
     return (1 / admittance).real
 
 
+def cancellation_product(forward, reverse):
+    """The Rc Cc product that the cancellation sees, from both readings of the array.
+
+    forward is the current into vg per volt on the drive, reverse the current
+    out of vg per volt on vg, each with the other port at AC ground. vmain
+    moves vcomp's half behind one pole tau_main, so Cs is cancelled when
+    2 (1 + s tau_main) Y21 - Y22 = s Cs. To first order in s this asks
+    2 tau_main = (2 R21 C21^2 - R22 C22^2) / C21, which reduces to Rc Cc for
+    a bare series pair and counts the capacitance on the array's inner nodes.
+    """
+    r_forward, c_forward = resistance(forward), capacitance(forward)
+    r_reverse, c_reverse = resistance(reverse), capacitance(reverse)
+    if c_forward <= 0:
+        raise MeasureError("the array passes no capacitance from drive to vg")
+    return (2 * r_forward * c_forward ** 2 - r_reverse * c_reverse ** 2) / c_forward
+
+
 def bit_steps(zero, alone):
     """Step of each bit: the figure with that bit alone, less the figure at code 0."""
     steps = [value - zero for value in alone]
@@ -65,11 +82,10 @@ def cc_code(c_zero, c_steps, cs):
     return nearest - 1
 
 
-def rc_code(r_zero, r_steps, c_trim, product):
-    """The Rc code whose series resistance times the trimmed Cc is nearest product."""
-    if len(r_steps) != RC_BITS:
-        raise MeasureError(f"{len(r_steps)} Rc bits, {RC_BITS} expected")
-    if c_trim <= 0 or product <= 0:
-        raise MeasureError("the trimmed Cc and the Rc Cc product must be positive")
-    return min(range(2 ** RC_BITS),
-               key=lambda code: abs(code_value(r_zero, r_steps, code) * c_trim - product))
+def rc_code(products, product):
+    """The Rc code whose cancellation product is nearest product, one reading a code."""
+    if len(products) != 2 ** RC_BITS:
+        raise MeasureError(f"{len(products)} Rc readings, {2 ** RC_BITS} expected")
+    if product <= 0 or any(not math.isfinite(value) for value in products):
+        raise MeasureError("the Rc Cc products must be finite and the target positive")
+    return min(range(2 ** RC_BITS), key=lambda code: abs(products[code] - product))

@@ -65,24 +65,57 @@ def test_cc_code_below_reach_fails():
         trim.cc_code(10e-15, UNITS, 5e-15)
 
 
-def test_rc_code_keeps_the_product():
-    # 1.5 ns over 1.93 pF asks 777 Ohm: code 5 (800 Ohm); over 1.15 pF, code 10
-    assert trim.rc_code(300.0, OHMS, 1.93e-12, 1.5e-9) == 5
-    assert trim.rc_code(300.0, OHMS, 1.15e-12, 1.5e-9) == 10
+def shunted_pair(resistance, capacitance, inner):
+    """Both readings of drive -R- n -Cc- vg with inner from n to ground."""
+    s = 2j * math.pi * trim.FREQUENCY
+    forward = s * capacitance / (1 + s * resistance * (capacitance + inner))
+    reverse = s * capacitance * (1 + s * resistance * inner) / (1 + s * resistance * (capacitance + inner))
+    return forward, reverse
 
 
-def test_rc_code_moves_against_cc():
-    # a larger Cc asks a smaller Rc: 1.5 ns over 3.0 pF is 500 Ohm, code 2
-    low, high = trim.rc_code(300.0, OHMS, 1.2e-12, 1.5e-9), trim.rc_code(300.0, OHMS, 3.0e-12, 1.5e-9)
-    assert low > high
-    assert high == 2
+def test_cancellation_product_of_a_bare_pair_is_rc():
+    pair = series_admittance(800.0, 1.93e-12)
+    assert trim.cancellation_product(pair, pair) == pytest.approx(800.0 * 1.93e-12, rel=5e-3)
 
 
-def test_wrong_bit_counts_fail():
+def test_cancellation_product_counts_inner_capacitance():
+    # to first order R (Cc + 2 Cp): 800 x 2.53 pF, where the forward reading alone gives R (Cc + Cp)
+    forward, reverse = shunted_pair(800.0, 1.93e-12, 0.3e-12)
+    assert trim.cancellation_product(forward, reverse) == pytest.approx(800.0 * 2.53e-12, rel=1e-2)
+    assert trim.resistance(forward) * trim.capacitance(forward) == pytest.approx(800.0 * 2.23e-12, rel=1e-2)
+
+
+def test_cancellation_product_with_readings_swapped_is_short():
+    forward, reverse = shunted_pair(800.0, 1.93e-12, 0.3e-12)
+    assert trim.cancellation_product(reverse, forward) < 0.8 * trim.cancellation_product(forward, reverse)
+
+
+def test_cancellation_product_of_a_reverse_with_the_wrong_sign_fails():
+    forward, reverse = shunted_pair(800.0, 1.93e-12, 0.3e-12)
+    with pytest.raises(MeasureError):
+        trim.cancellation_product(forward, -reverse)
+
+
+def test_rc_code_nearest_product():
+    products = [(300.0 + 100.0 * code) * 1.93e-12 for code in range(16)]
+    # 1.5 ns over 1.93 pF asks 777 Ohm: code 5 (800 Ohm)
+    assert trim.rc_code(products, 1.5e-9) == 5
+    assert trim.rc_code(products[::-1], 1.5e-9) == 10
+
+
+def test_rc_code_takes_a_code_that_is_not_monotonic():
+    products = [(300.0 + 100.0 * code) * 1e-12 for code in range(16)]
+    products[7], products[8] = 1.1e-9, 1.0e-9
+    assert trim.rc_code(products, 1.02e-9) == 8
+
+
+def test_wrong_counts_fail():
     with pytest.raises(MeasureError):
         trim.cc_code(10e-15, UNITS[:5], 2e-12)
     with pytest.raises(MeasureError):
-        trim.rc_code(300.0, OHMS[:3], 2e-12, 1.5e-9)
+        trim.rc_code([1e-9] * 15, 1.5e-9)
+    with pytest.raises(MeasureError):
+        trim.rc_code([1e-9] * 15 + [float("nan")], 1.5e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -133,7 +166,7 @@ def test_deck_trim_two_picofarads(tmp_path):
     assert (cc, rc) == (32, 5)
     assert c_zero == pytest.approx(10e-15, rel=1e-3)
     assert c_trim == pytest.approx(1.93e-12, rel=1e-3)
-    assert product == pytest.approx(800 * 1.93e-12, rel=2e-3)
+    assert product == pytest.approx(800 * 1.93e-12, rel=5e-3)
 
 
 def test_deck_trim_offsets_and_heavy_msb(tmp_path):
