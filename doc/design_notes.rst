@@ -357,8 +357,9 @@ slow_cold (Rc codes 3 and 6). The drawn array adds 87 fF of wiring and up to
 lags further behind vcomp, and with vmain's time constant near 7 ns the
 cancellation's timing error grows past what the loop tolerates. The loop
 calculation (``padprobe/loop.py``) shows the same sensitivity: with vmain at
-2.45 ns a product 20 % short gives a pole radius of 1.14, while at 0.5 ns it
-stays at 0.89. The fix is the faster DAC, and until it is in the loop the
+2.45 ns a product 20 % short gives a pole radius of 1.06, while at 0.5 ns it
+stays at 0.89 (with Rc Cc counted without the buffer's resistance, which is
+common to both taps). The fix is the faster DAC, and until it is in the loop the
 channel benches simulate the schematic array with the extracted wire loads
 (22.5 fF on vg, 87 fF on the Rc node). The drawn array is signed off on its
 own in ``signoff/compensation_array.toml``.

@@ -74,7 +74,8 @@ class Loop:
 
     @property
     def series_resistance(self):
-        return self.rc if self.rc is not None else 2 * self.tau_main / self.cc - self.r_buffer
+        # vmain is divided from the vcomp node, so the buffer's own resistance is common to both taps
+        return self.rc if self.rc is not None else 2 * self.tau_main / self.cc
 
 
 # ----------------------------------------------------------------------------

@@ -28,14 +28,14 @@ def test_virtual_ground_follows_vmain_at_dc():
 
 def test_series_resistance_default_meets_the_rule():
     design = loop.Loop(tau_main=1e-9, cc=2e-12, r_buffer=100)
-    assert (design.series_resistance + design.r_buffer) * design.cc == pytest.approx(2e-9)
+    assert design.series_resistance * design.cc == pytest.approx(2e-9)
 
 
 def test_short_product_with_slow_vmain_is_unstable():
     # Rc Cc 20 % short of twice a 2.45 ns vmain: the loop calculation's known failure
     base = loop.Loop(delay=1.5e-9, r_buffer=100, r_divider=4e3)
-    slow = replace(base, tau_main=2.45e-9, rc=0.8 * 2 * 2.45e-9 / base.cc - 100)
-    fast = replace(base, tau_main=0.5e-9, rc=0.8 * 2 * 0.5e-9 / base.cc - 100)
+    slow = replace(base, tau_main=2.45e-9, rc=0.8 * 2 * 2.45e-9 / base.cc)
+    fast = replace(base, tau_main=0.5e-9, rc=0.8 * 2 * 0.5e-9 / base.cc)
     assert loop.pole_radius(slow) > 1.0
     assert loop.pole_radius(fast) < 0.95
 
