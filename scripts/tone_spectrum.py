@@ -21,6 +21,15 @@ SETTLE = 240
 TONE = 21 * FCLK / CYCLES
 
 
+def netlist_kind(folder):
+    """schematic, or extracted for the cells whose run netlist is not a schematic."""
+    netlists = sorted((folder.parents[2] / "netlists").glob("*.spice"))
+    if not netlists:
+        raise measure.MeasureError(f"no netlists beside {folder}")
+    drawn = [path.name.split(".")[0] for path in netlists if not path.name.endswith(".schematic.spice")]
+    return f"extracted {', '.join(drawn)}" if drawn else "schematic"
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: tone_spectrum.py RUN_FOLDER PNG")
@@ -42,7 +51,7 @@ def main():
     axes.set_ylim(-90, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBFS)")
-    axes.set_title(f"channel_tone, {folder.name}, schematic: in-band SQNR {sqnr:.1f} dB", fontsize=10)
+    axes.set_title(f"channel_tone, {folder.name}, {netlist_kind(folder)}: in-band SQNR {sqnr:.1f} dB", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
