@@ -48,11 +48,12 @@ rbufh   vcomp  driveh 300
 xcomph  driveh vgh high high high high high high r0 r1 r2 r3 vdd 0 compensation_array
 
 * OTA2 has no DC feedback with reset low, so a servo far below 1 Hz on its
-* vmid pin holds v2 at mid-rail
+* vmid pin holds v2 at mid-rail. The servo's time constant is made of 1 TOhm
+* and 1 uF, because a 1 F capacitor leaves the AC matrix ill-conditioned.
 xintegh v1h v2h vmidh ib2h reset en vdd 0 integrator
 eerrh   errh   0      v2h vref 1
-rservoh errh   servoh 1meg
-cservoh servoh 0      1
+rservoh errh   servoh 1T
+cservoh servoh 0      1u
 eservoh vmidh  vref   servoh 0 -1
 
 * ----------------------------------------------------------------------------
@@ -75,9 +76,14 @@ xcompl  drivel vgl 0 0 0 0 0 0 r0 r1 r2 r3 vdd 0 compensation_array
 
 xintegl v1l v2l vmidl ib2l reset en vdd 0 integrator
 eerrl   errl   0      v2l vref 1
-rservol errl   servol 1meg
-cservol servol 0      1
+rservol errl   servol 1T
+cservol servol 0      1u
 eservol vmidl  vref   servol 0 -1
+
+* The default sparse solver returned false unity-gain crossings between 300
+* MHz and 1 GHz on the heavy load for some OTA1 sizings. KLU gives a smooth
+* loop gain and the same margin where both are clean.
+.options klu
 
 .control
 set num_threads=1

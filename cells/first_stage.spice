@@ -16,8 +16,11 @@ xota     vmain  fb     v1     ibias  en     reset  vdd    vss    folded_cascode_
 * Feedback network
 * ----------------------------------------------------------------------------
 
-* Rf 50 kOhm
-XRf      v1     vg     vss    sky130_fd_pr__res_high_po_0p35  l=49.3
+* Rf 65 kOhm. Its noise current reaches OTA1's input through vg's
+* capacitance and is about a third of the first stage's noise at 85 C. A
+* larger Rf moves the Rf Cf corner lower and erodes the loop's stability
+* margin. In padprobe/loop.py the loss grows steeply above 70 kOhm.
+XRf      v1     vg     vss    sky130_fd_pr__res_high_po_0p35  l=64.4
 
 * Cf 100 fF, top plate on vg so the bottom-plate load sits on the driven node
 XCf      vg     v1            sky130_fd_pr__cap_mim_m3_1      w=6.93 l=6.93

@@ -35,7 +35,7 @@ class Loop:
     fclk: float = 120e6
 
     # first stage
-    rf: float = 50e3
+    rf: float = 65e3
     cf: float = 100e-15
     gm1: float = 2.0e-3
     ro1: float = 1.0e6
