@@ -207,6 +207,32 @@ Rc Cc = 2 tau_main, 45.5 dB at 1.8 tau_main, 40.2 dB at 2.2 tau_main, and
 code at Cs = 2 pF, and it is the reason that Rc must follow Cc in the trim
 (design review, case 14).
 
+4.3 Trim against vmain's measured time constant
+-----------------------------------------------
+
+With vmain at 0.6 to 1.0 ns, a fixed Rc Cc product in the trim would give up
+the tracking that the divider's passives provide: the product set at
+typical is 26 % long at fast_hot and 20 % short at slow_cold. The channel
+benches therefore read tau_main at each corner on a copy of the DAC with OTA1
+as its load, its virtual ground on Cs and on the array at the trimmed Cc code
+(``benches/channel.py``), and set Rc so that the product is twice that. A
+first copy without the array read 0.72 ns at fast_hot against 0.61 ns in
+``dac_settle``, because without Cc the virtual ground does not follow vmain
+and OTA1's gate capacitance is not bootstrapped.
+
+The trim copy of the array was driven at vdd/2, the old vcomp level. The
+Rc bypass pairs sit at vcomp's level in the loop (5/36 to 19/36 of vdd), and
+at slow_cold the zero-code resistance read 909 Ohm at vdd/2 against 250 Ohm
+at vdd/3. Every trim copy and ``cc_codes`` now drive the array at vdd/3,
+between codes 3 and 4.
+
+The trim then read the series resistance from the drive side alone. The
+cancellation needs 2 (1 + s tau_main) Y21 - Y22 = s Cs, which involves the
+reverse admittance as well, and the bypass pairs' capacitance on the inner
+Rc nodes makes the two differ by 15 to 25 % (design review, finding 27). The
+trim now reads both ports at all 16 Rc codes. At Cs 2 pF the chosen Rc code
+fell by one at slow_cold and fast_hot.
+
 5. Integrator and quantizer
 ===========================
 

@@ -263,3 +263,87 @@ that covers it. Findings whose fix is not in the channel yet stand in
        the start of a ramp). The fix is known and listed.
      - ``bias_startup`` prints ``ready_us``; ``make startup``. Both are
        listed in ``signoff/pending``.
+
+3. Review of the fast vmain and the two-port trim
+=================================================
+
+The third DAC (design notes, section 3.9) and the trim of Rc against vmain's
+measured time constant were reviewed by working cases through the array
+copy at every locked corner and at 0 and 85 C and 1.62 and 1.98 V, an AC
+copy of the DAC with OTA1 as its load, one-code step transients at typical
+and slow_cold, an en step at slow_cold, and the loop calculation with the
+array's readings. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 26
+     - high
+     - The Rc bypass pairs weaken as vcomp rises. At slow_cold (Cc code 26,
+       Rc code 6) the series resistance is 924 Ohm with the drive at code
+       0's level and 1667 Ohm at code 7's (511 to 670 Ohm at fast_hot), so
+       the cancellation product on 6 to 7 steps is 1.65 to 1.70 times the
+       trimmed one (transient, slow_cold). The loop calculation with Rc held
+       at its code-7 value gives 18 to 34 dB at slow_cold.
+     - Not fixed. A bypass whose conductance does not depend on vcomp's
+       level (a lower vcomp range with nfet-only bypasses, or wider pairs
+       with the trim counting their node capacitance) needs the array
+       drawn again.
+     - ``channel_tone`` at slow_cold (every corner in CI). Listed in
+       ``signoff/pending`` (``rc_bypass_level``).
+   * - 27
+     - medium
+     - The trim read the array's resistance from the drive side only. The
+       bypass pairs put 0.26 to 0.99 pF on the inner Rc nodes, and the
+       product that the cancellation sees was 1.12 to 1.33 times the one the
+       trim set.
+     - The trim reads both ports of the array copy at every Rc code and
+       sets the product (2 R21 C21^2 - R22 C22^2) / C21 (first order of
+       2 (1 + s tau_main) Y21 - Y22 = s Cs) nearest twice vmain's time
+       constant, which a copy of the DAC with OTA1 as its load gives at
+       the trimmed Cc code.
+     - ``tests/test_capacitance_trim.py`` (a shunted pair with a known
+       answer, readings swapped, a reverse reading of the wrong sign, a
+       stand-in DAC through ngspice). Every channel run prints
+       ``tau_main_ns`` and ``rc_product_ns``.
+   * - 28
+     - medium
+     - The Rc codes are not binary: the bit steps are 132 to 192, 223 to
+       302, 407 to 524 and 773 to 960 Ohm, and code 8 lies below code 7
+       for Cc codes 15 to 27. The largest gap leaves the product 12 to
+       16 % off at Cs 3.0 pF.
+     - The trim measures all 16 Rc codes and takes the nearest product,
+       so order does not matter. The step size stays.
+     - ``tests/test_capacitance_trim.py`` (a code out of order is found).
+   * - 29
+     - medium
+     - The loop calculation took Rc Cc = 2 tau_main less the buffer's
+       resistance, which both taps share: 0.61 of the rule at its
+       defaults.
+     - Rc Cc = 2 tau_main.
+     - ``tests/test_loop.py``.
+   * - 30
+     - low
+     - With OTA1's input at its 0.3 pF end, the divider's step gain at
+       5.6 MHz is 0.474 to 0.480 instead of 0.500, 8 to 10 % too much Cc.
+       The row ``dac_ratio_mismatch`` reads DC levels only.
+     - Not fixed. The trim's Cc rule reads Cs, and the loop calculation
+       with this error still converts (39.5 to 43.9 dB).
+     - None yet; the model, when built, takes the step gain from a block
+       run.
+   * - 31
+     - low
+     - With en low the divider and the vcomp buffer are off and vmain
+       floats. At en, vmain settles through 67 kOhm into about 4.3 pF
+       (about 290 ns), and at reset release (220 ns at slow_cold) it is
+       90 to 450 mV off, depending on where it floated.
+     - Not fixed. The loop starts overloaded and recovers once vmain is
+       within range.
+     - ``make startup`` and ``make overload``; listed in
+       ``signoff/pending`` (``vmain_startup``).
