@@ -108,70 +108,93 @@ def admittances(folder, header, netlist, vdd, cases, reverse=False):
     return found
 
 
-def trim_codes(folder, header, netlist, vdd, cs, offsets, product_at):
-    """Cc nearest Cs less one LSB, then the Rc code whose cancellation product is nearest product_at(cc)."""
+def trim_codes(folder, header, netlist, vdd, cc, rcoffset, product_at):
+    """Capacitance of the array at Cc code cc, then the Rc code whose cancellation product is nearest product_at(cc)."""
+    if not 0 <= cc < 64:
+        raise MeasureError(f"Cc code {cc} is outside 0 to 63")
     cases = {"czero": (0, 0)} | {f"cbit{k}": (1 << k, 0) for k in range(6)}
     found = admittances(folder, header, netlist, vdd, cases)
     c_zero = trim.capacitance(found["czero"])
     c_steps = trim.bit_steps(c_zero, [trim.capacitance(found[f"cbit{k}"]) for k in range(6)])
-    cc = trim.cc_code(c_zero, c_steps, cs) + offsets["ccoffset"]
-    if not 0 <= cc < 64:
-        raise MeasureError(f"Cc code {cc} is outside 0 to 63")
     c_trim = trim.code_value(c_zero, c_steps, cc)
 
     cases = {f"rc{code}": (cc, code) for code in range(16)}
     forward, reverse = admittances(folder, header, netlist, vdd, cases, reverse=True)
     products = [trim.cancellation_product(forward[f"rc{code}"], reverse[f"rc{code}"]) for code in range(16)]
-    rc = trim.rc_code(products, product_at(cc)) + offsets["rcoffset"]
+    rc = trim.rc_code(products, product_at(cc)) + rcoffset
     if not 0 <= rc < 16:
         raise MeasureError(f"Rc code {rc} is outside 0 to 15")
-    return cc, rc, c_zero, c_trim, products[rc]
+    return rc, c_zero, c_trim, products[rc]
 
 
 # ----------------------------------------------------------------------------
-# vmain's time constant
+# Front-end copy: Cc residual and vmain's time constant
 # ----------------------------------------------------------------------------
 
-# The DAC rests at code 3 with OTA1 as vmain's load, its virtual ground on
-# Cs and on the array at the trimmed Cc, so that OTA1's input capacitance is
-# bootstrapped as in the loop. A small current into the buffer input moves
-# vcomp, and vmain follows through the divider.
-TAU_COPY = """* vmain behind vcomp
+# The DAC rests at code 3 with OTA1 as vmain's load, and the virtual ground
+# carries Cs, the array and the core's wire loads, as in the loop. A small
+# current into the buffer input moves vcomp, vmain follows through the
+# divider, and vg follows vmain, so OTA1's input capacitance is bootstrapped
+# as in the loop.
+FRONT_COPY = """* front end around the virtual ground
 .include {header}
 .include {netlist}
 .include {first_stage}
-vsup_tau    vdd_tau    0  {{vdd}}
-ven_tau     en_tau     0  {{vdd}}
-vreset_tau  reset_tau  0  0
-vhigh_tau   high_tau   0  {{vdd}}
-ibias_tau   vdd_tau    ibias_tau   dc 5u
-ibias1_tau  vdd_tau    ibias1_tau  dc 20u
-xdac_tau    high_tau high_tau high_tau 0 0 0 0 0 0 0 high_tau high_tau high_tau high_tau
-+           en_tau ibias_tau vmain_tau vcomp_tau vdd_tau 0  string_dac
-xfirst_tau  vmain_tau vg_tau vg_tau v1_tau ibias1_tau en_tau reset_tau vdd_tau 0  first_stage
-xarray_tau  vcomp_tau vg_tau {ccode} {rcode} vdd_tau 0  compensation_array
-cs_tau      vg_tau     0  {cs}
-cwire_tau   vmain_tau  0  20f
-iprobe_tau  0  xdac_tau.selc  dc 0 ac 1u
+vsup_fe    vdd_fe    0  {{vdd}}
+ven_fe     en_fe     0  {{vdd}}
+vreset_fe  reset_fe  0  0
+vhigh_fe   high_fe   0  {{vdd}}
+ibias_fe   vdd_fe    ibias_fe   dc 5u
+ibias1_fe  vdd_fe    ibias1_fe  dc 20u
+xdac_fe    high_fe high_fe high_fe 0 0 0 0 0 0 0 high_fe high_fe high_fe high_fe
++          en_fe ibias_fe vmain_fe vcomp_fe vdd_fe 0  string_dac
+xfirst_fe  vmain_fe vg_fe vg_fe v1_fe ibias1_fe en_fe reset_fe vdd_fe 0  first_stage
+xarray_fe  vcomp_fe vg_fe cfe0 cfe1 cfe2 cfe3 cfe4 cfe5 rfe0 rfe1 rfe2 rfe3 vdd_fe 0  compensation_array
+cs_fe      vg_fe     0  {cs}
+cwire_fe_vmain  vmain_fe  0  20f
+cwire_fe_vcomp  vcomp_fe  0  30f
+cwire_fe_vg     vg_fe     0  40f
+{pins}
+iprobe_fe  0  xdac_fe.selc  dc 0 ac 1u
 .control
 set num_threads=1
 set numdgt=12
-ac lin 1 20meg 20meg
-let hmain = v(vmain_tau) / v(vcomp_tau)
-let tau_main = -imag(hmain) / (2 * pi * 20e6 * real(hmain))
-print tau_main
+{steps}
 .endc
 .end
 """
 
 
+def front_end(folder, header, netlist, vdd, cs, name, codes, steps, first_stage):
+    pins = [f"vcfe{k}  cfe{k}  0  {vdd * (codes[0] >> k & 1)}" for k in range(6)]
+    pins += [f"vrfe{k}  rfe{k}  0  {vdd * (codes[1] >> k & 1)}" for k in range(4)]
+    text = FRONT_COPY.format(header=header, netlist=netlist, first_stage=first_stage, cs=repr(cs),
+                             pins="\n".join(pins), steps="\n".join(steps))
+    return run_ngspice(folder, name, text)
+
+
+def cc_residuals(folder, header, netlist, vdd, cs, first_stage=ROOT / "cells/first_stage.spice"):
+    """|v1 - vg| over |vmain| at 5 MHz for every Cc code, Rc at code 7."""
+    steps = []
+    for cc in range(64):
+        steps += [f"alter vcfe{k} dc = {vdd * (cc >> k & 1)}" for k in range(6)]
+        steps += ["ac lin 1 5meg 5meg", f"let residual_{cc} = mag((v(v1_fe) - v(vg_fe)) / v(vmain_fe))",
+                  f"print residual_{cc}"]
+    printed = dict(re.findall(r"^(residual_\d+)\s*=\s*(\S+)\s*$",
+                              front_end(folder, header, netlist, vdd, cs, "cc_residual", (0, 7), steps, first_stage),
+                              re.M))
+    try:
+        return [float(printed[f"residual_{cc}"]) for cc in range(64)]
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the front-end copy printed no residual for {error}") from None
+
+
 def vmain_time_constant(folder, header, netlist, vdd, cs, cc, rc=7, first_stage=ROOT / "cells/first_stage.spice"):
-    """vmain's time constant behind vcomp at 20 MHz, read on a copy of the DAC."""
-    ccode = " ".join("high_tau" if cc >> k & 1 else "0" for k in range(6))
-    rcode = " ".join("high_tau" if rc >> k & 1 else "0" for k in range(4))
-    text = TAU_COPY.format(header=header, netlist=netlist, first_stage=first_stage, ccode=ccode, rcode=rcode,
-                           cs=repr(cs))
-    printed = re.search(r"^tau_main\s*=\s*(\S+)\s*$", run_ngspice(folder, "vmain_tau", text), re.M)
+    """vmain's time constant behind vcomp at 20 MHz, read on the front-end copy."""
+    steps = ["ac lin 1 20meg 20meg", "let hmain = v(vmain_fe) / v(vcomp_fe)",
+             "let tau_main = -imag(hmain) / (2 * pi * 20e6 * real(hmain))", "print tau_main"]
+    printed = re.search(r"^tau_main\s*=\s*(\S+)\s*$",
+                        front_end(folder, header, netlist, vdd, cs, "vmain_tau", (cc, rc), steps, first_stage), re.M)
     try:
         tau = float(printed.group(1))
     except (AttributeError, ValueError):
@@ -196,20 +219,23 @@ def main():
     element = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in WATER.items()}
     offsets = {name: int(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
 
-    # Rc Cc = 2 tau_main cancels Cs for any vcomp waveform
+    # Cc one code under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])
+    residuals = cc_residuals(folder, header, netlist, vdd, cs)
+    cc = trim.cc_code(residuals) + offsets["ccoffset"]
     tau = {}
 
-    def product_at(cc):
-        tau["main"] = vmain_time_constant(folder, header, netlist, vdd, cs, cc)
+    def product_at(code):
+        tau["main"] = vmain_time_constant(folder, header, netlist, vdd, cs, code)
         return 2 * tau["main"]
 
-    cc, rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd, cs, offsets, product_at)
+    rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd, cc, offsets["rcoffset"], product_at)
     print(f"tau_main_ns = {1e9 * tau['main']:.4f}")
     print(f"cc_code = {cc}")
     print(f"rc_code = {rc}")
     print(f"cc_zero_ff = {1e15 * c_zero:.2f}")
     print(f"cc_trim_pf = {1e12 * c_trim:.4f}")
+    print(f"cs_over_cc = {cs / c_trim:.4f}")
     print(f"rc_product_ns = {1e9 * product:.4f}")
 
     # the trim and the element go last, so they win over the deck's defaults

@@ -72,14 +72,24 @@ def code_value(zero, steps, code):
 # Trim rules
 # ----------------------------------------------------------------------------
 
-def cc_code(c_zero, c_steps, cs):
-    """The code nearest Cs, less one LSB, so the trim lands under-compensated."""
-    if len(c_steps) != CC_BITS:
-        raise MeasureError(f"{len(c_steps)} Cc bits, {CC_BITS} expected")
-    nearest = min(range(2 ** CC_BITS), key=lambda code: abs(code_value(c_zero, c_steps, code) - cs))
-    if nearest == 0:
-        raise MeasureError("Cs is below the array's reach: the nearest code is 0")
-    return nearest - 1
+def cc_code(residuals):
+    """One code under the code whose front-end residual is least, so the trim lands under-compensated.
+
+    residuals holds, for every Cc code, the magnitude of the first stage's
+    response to a vmain step (v1 - vg over vmain), which is least where Cc
+    takes the whole capacitance on the virtual ground: Cs, OTA1's input and
+    the wiring.
+    """
+    if len(residuals) != 2 ** CC_BITS:
+        raise MeasureError(f"{len(residuals)} Cc readings, {2 ** CC_BITS} expected")
+    if any(not math.isfinite(value) or value < 0 for value in residuals):
+        raise MeasureError("a front-end residual is not a finite magnitude")
+    least = min(range(2 ** CC_BITS), key=lambda code: residuals[code])
+    if least == 0:
+        raise MeasureError("the virtual ground's capacitance is below the array's reach: the least residual is at code 0")
+    if least == 2 ** CC_BITS - 1:
+        raise MeasureError("the virtual ground's capacitance is beyond the array's reach: the least residual is at the top code")
+    return least - 1
 
 
 def rc_code(products, product):

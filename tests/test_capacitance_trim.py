@@ -47,22 +47,38 @@ def test_bit_that_adds_nothing_fails():
 # Rules
 # ----------------------------------------------------------------------------
 
-def test_cc_code_nearest_less_one():
-    # 10 fF + 60 fF a code: 2 pF is nearest code 33, the trim takes 32
-    assert trim.cc_code(10e-15, UNITS, 2.0e-12) == 32
-    assert trim.cc_code(10e-15, UNITS, 1.2e-12) == 19
+def v_shaped(least, slope=0.13):
+    return [slope * abs(code - least) + 0.01 for code in range(64)]
 
 
-def test_cc_code_uses_measured_bits():
-    # a heavy MSB (35.2 units) moves 2.1 pF from code 35 to 32
-    heavy = UNITS[:5] + [35.2 * 60e-15]
-    assert trim.cc_code(10e-15, UNITS, 2.1e-12) == 34
-    assert trim.cc_code(10e-15, heavy, 2.1e-12) == 31
+def test_cc_code_one_under_the_least_residual():
+    assert trim.cc_code(v_shaped(35)) == 34
+    assert trim.cc_code(v_shaped(20)) == 19
 
 
-def test_cc_code_below_reach_fails():
+def test_cc_code_with_unequal_sides_either_way():
+    residuals = v_shaped(30)
+    residuals[29], residuals[30], residuals[31] = 0.02, 0.05, 0.03
+    assert trim.cc_code(residuals) == 28
+    residuals[29], residuals[31] = 0.03, 0.02
+    assert trim.cc_code(residuals) == 30
+
+
+def test_cc_code_out_of_reach_fails():
     with pytest.raises(MeasureError, match="below the array's reach"):
-        trim.cc_code(10e-15, UNITS, 5e-15)
+        trim.cc_code(v_shaped(0))
+    with pytest.raises(MeasureError, match="beyond the array's reach"):
+        trim.cc_code(v_shaped(63))
+
+
+def test_cc_code_of_garbled_residuals_fails():
+    residuals = v_shaped(30)
+    residuals[12] = float("nan")
+    with pytest.raises(MeasureError):
+        trim.cc_code(residuals)
+    residuals[12] = -0.1
+    with pytest.raises(MeasureError):
+        trim.cc_code(residuals)
 
 
 def shunted_pair(resistance, capacitance, inner):
@@ -111,7 +127,7 @@ def test_rc_code_takes_a_code_that_is_not_monotonic():
 
 def test_wrong_counts_fail():
     with pytest.raises(MeasureError):
-        trim.cc_code(10e-15, UNITS[:5], 2e-12)
+        trim.cc_code(v_shaped(30)[:63])
     with pytest.raises(MeasureError):
         trim.rc_code([1e-9] * 15, 1.5e-9)
     with pytest.raises(MeasureError):
@@ -159,28 +175,30 @@ def stand_in(tmp_path, units):
 def test_deck_trim_two_picofarads(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
     asked = []
-    cc, rc, c_zero, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12,
-                                                         {"ccoffset": 0, "rcoffset": 0},
-                                                         lambda code: asked.append(code) or 1.5e-9)
+    rc, c_zero, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 0,
+                                                     lambda code: asked.append(code) or 1.5e-9)
     assert asked == [32]
-    assert (cc, rc) == (32, 5)
+    # 1.5 ns over 1.93 pF asks 777 Ohm: code 5 (800 Ohm)
+    assert rc == 5
     assert c_zero == pytest.approx(10e-15, rel=1e-3)
     assert c_trim == pytest.approx(1.93e-12, rel=1e-3)
     assert product == pytest.approx(800 * 1.93e-12, rel=5e-3)
 
 
-def test_deck_trim_offsets_and_heavy_msb(tmp_path):
+def test_deck_trim_offset_and_heavy_msb(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 35.2))
-    cc, rc, *_ = channel.trim_codes(tmp_path, header, netlist, 1.8, 2.1e-12, {"ccoffset": -2, "rcoffset": 3},
-                                    lambda cc: 1.5e-9)
-    # nearest 32, trimmed 31, offset 29 (1.75 pF asks 857 Ohm, code 6), Rc offset to 9
-    assert (cc, rc) == (29, 9)
+    rc, _, c_trim, _ = channel.trim_codes(tmp_path, header, netlist, 1.8, 29, 3, lambda cc: 1.5e-9)
+    # code 29 holds 10 fF + 29 units, so 1.75 pF asks 857 Ohm, code 6, and the offset moves it to 9
+    assert c_trim == pytest.approx(10e-15 + 29 * 60e-15, rel=1e-3)
+    assert rc == 9
 
 
 def test_deck_trim_offset_off_the_array_fails(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
     with pytest.raises(MeasureError, match="outside 0 to 15"):
-        channel.trim_codes(tmp_path, header, netlist, 1.8, 2.0e-12, {"ccoffset": 0, "rcoffset": 20}, lambda cc: 1.5e-9)
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 20, lambda cc: 1.5e-9)
+    with pytest.raises(MeasureError, match="outside 0 to 63"):
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 64, 0, lambda cc: 1.5e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -202,10 +220,13 @@ cf     vmain  vss   {cf}
 .ends string_dac
 """
 
+# OTA1 as a high-gain amplifier with Rf and Cf, so vg follows vmain
 FIRST_STAGE_STAND_IN = """
 .subckt first_stage vmain vg fb v1 ibias en reset vdd vss
 cin    vmain  vss   100f
-rvg    vg     vss   1k
+eota   v1     vss   vmain vg 1e4
+rf     v1     vg    65k
+cf     v1     vg    100f
 .ends first_stage
 """
 
@@ -233,6 +254,31 @@ def test_vmain_time_constant_without_a_dac_fails(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
     with pytest.raises(MeasureError):
         channel.vmain_time_constant(tmp_path, header, netlist, 1.8, 2e-12, 31, 7, tmp_path / "first_stage.spice")
+
+
+# Cs 2 pF and the copy's 40 fF of wire on vg ask 2.04 pF: code 34 holds
+# 10 fF + 34 units (2.05 pF), the least residual, and the trim takes 33. vmain's
+# 1.0 ns against Rc Cc of 2.04 ns at code 7 keeps the timing error small.
+def test_cc_residuals_known_answer(tmp_path):
+    header, netlist = dac_stand_in(tmp_path, filter_capacitance="0.55p")
+    residuals = channel.cc_residuals(tmp_path, header, netlist, 1.8, 2e-12, tmp_path / "first_stage.spice")
+    assert min(range(64), key=lambda code: residuals[code]) == 34
+    assert trim.cc_code(residuals) == 33
+    # 60 fF a code into Rf || Cf at 5 MHz (63.7 kOhm): 0.12 of vmain a code
+    assert 0.09 < residuals[23] - residuals[24] < 0.15
+
+
+def test_cc_residuals_follow_cs(tmp_path):
+    header, netlist = dac_stand_in(tmp_path, filter_capacitance="0.55p")
+    residuals = channel.cc_residuals(tmp_path, header, netlist, 1.8, 1.2e-12, tmp_path / "first_stage.spice")
+    # 1.24 pF: code 20 holds 1.21 pF, code 21 1.27 pF
+    assert min(range(64), key=lambda code: residuals[code]) == 20
+
+
+def test_cc_residuals_without_a_first_stage_fail(tmp_path):
+    header, netlist = dac_stand_in(tmp_path)
+    with pytest.raises(MeasureError):
+        channel.cc_residuals(tmp_path, header, netlist, 1.8, 2e-12, tmp_path / "missing.spice")
 
 
 def test_spice_numbers():
