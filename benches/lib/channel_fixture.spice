@@ -62,9 +62,6 @@ xcore  vdd_bias vdd_first vdd_integ vdd_quant vdd_dac 0 clk en
 
 xelem  elem  0  echo  bvd_element cs={cs_elem} cm={cm_elem} lm={lm_elem} rm={rm_elem}
 
-* wire loads of the compensation array, from its extracted layout
-cwire_array_vg     elem              0  22.5f
-cwire_array_cnode  xcore.xcomp.cnode 0  87f
 
 * decimator inputs
 cload1  dout1  0  20f
