@@ -396,3 +396,32 @@ the bench trim at codes 8, 3 and 9). The first cut's 42.4 dB at typical was
 made with 15 fF on the Rc node and Rc fixed at code 7, so the tone rows are
 listed again in ``signoff/pending``.
 
+
+7.3 Period-two cycling from the virtual ground's own capacitance
+----------------------------------------------------------------
+
+With the third DAC the channel gave 38.8 dB at typical, 37.9 at slow_cold
+and 37.7 at fast_hot (``channel_water``, schematic, first-stage sizes before
+Rf went to 65 kOhm), and 37.9 dB at typical with the extracted array. The
+loop calculation gives 42 to 46 dB for the same blocks. The transistor runs
+showed a cycle of period two on top of the signal: the code alternated by 3
+to 4 levels from one clock to the next (3, 6, 3, 7, 4, 7 ...), v1 swung
+0.97 V peak to peak against 0.28 V in the calculation, and v2 reached 0.03
+and 1.60 V.
+
+The Cc rule of the benches took the element's Cs alone. The virtual ground
+also carries OTA1's input, the core's 40 fF of wire and the array's own
+wiring (214 fF in the extracted layout), and a DAC step must charge all of
+it. A front-end copy (DAC, first stage, array, Cs and the wire loads) read
+v1 - vg against vmain at 5 MHz for every Cc code: the least residual lay at
+code 35 at typical (schematic) where the rule had taken 31, so the loop ran
+4.5 LSB under-compensated, with a direct gain g near 3.7 instead of 1.6 and
+too much loop gain at half the clock rate. The loop calculation with the
+same 270 fF left uncancelled still converts (40.2 dB), but its v1 swing
+doubles, and in the transistor loop the comparator kick and the DAC's slow
+tail then hold the cycle.
+
+The benches now take Cc one code under the least residual of that copy
+(``padprobe/capacitance_trim.py``, ``benches/channel.py``). With the
+extracted array the rule moves from code 28 to 33 at typical, 24 to 28 at
+slow_cold and 33 to 37 at fast_hot (Cs 2 pF).
