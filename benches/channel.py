@@ -56,6 +56,14 @@ def run_ngspice(folder, name, text):
 # Trim copy of the compensation array
 # ----------------------------------------------------------------------------
 
+CONTROL = """.control
+set num_threads=1
+set numdgt=12
+{steps}
+.endc
+.end
+"""
+
 # The drive rests at vcomp's level between codes 3 and 4, because the Rc
 # bypass switches' resistance depends on it.
 TRIM_COPY = """* trim copy of the compensation array
@@ -66,13 +74,7 @@ vcal_in   cal_in   0  dc {{vdd / 3}} ac 1
 vcal_vg   cal_vg   0  dc {{vdd / 2}} ac 0
 {pins}
 xcal cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 rcal0 rcal1 rcal2 rcal3 vdd_cal 0 compensation_array
-.control
-set num_threads=1
-set numdgt=12
-{steps}
-.endc
-.end
-"""
+""" + CONTROL
 
 
 def admittances(folder, header, netlist, vdd, cases, reverse=False):
@@ -156,13 +158,7 @@ cwire_fe_vcomp  vcomp_fe  0  30f
 cwire_fe_vg     vg_fe     0  40f
 {pins}
 iprobe_fe  0  xdac_fe.selc  dc 0 ac 1u
-.control
-set num_threads=1
-set numdgt=12
-{steps}
-.endc
-.end
-"""
+""" + CONTROL
 
 
 def front_end(folder, header, netlist, vdd, cs, name, codes, steps, first_stage):
