@@ -36,14 +36,15 @@ xen    foot   en     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2
 * Decoupling
 * ----------------------------------------------------------------------------
 
-* 500 fF a tap against comparator kickback
-xd1    ref1   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd2    ref2   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd3    ref3   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd4    ref4   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd5    ref5   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd6    ref6   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xd7    ref7   vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* 1 pF a tap against comparator kickback. With 500 fF the kick left the taps
+* 9 to 14 mV off at the decision instant (quantizer_thresholds, typical).
+xd1    ref1   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd2    ref2   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd3    ref3   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd4    ref4   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd5    ref5   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd6    ref6   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+xd7    ref7   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
 
 * vmid is ref4 through a 50 kOhm, 500 fF filter, away from the kickback
 xrmid  ref4   vmid   vss    sky130_fd_pr__res_high_po_0p35 l=49.3

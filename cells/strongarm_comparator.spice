@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
-* strongarm_comparator.spice  StrongARM latch with SR latch and drivers
+* strongarm_comparator.spice  pfet-input StrongARM for the lower thresholds
 * ----------------------------------------------------------------------------
 
-* The input pair is pfet_01v8_lvt because an nfet pair (even lvt) is below
-* threshold at the 0.54 V common mode of slow_cold. The pfet pair is slowest
-* at the top threshold instead (1.08 V, vsg 0.54 V).
+* The quantizer uses this cell for thresholds 1 to 3 (0.54 to 0.72 V at
+* slow_cold), where an nfet pair is below threshold. strongarm_comparator_n
+* takes the upper four.
 
 .subckt strongarm_comparator inp inn clk outp outn vdd vss
 
@@ -12,27 +12,22 @@
 * Clock
 * ----------------------------------------------------------------------------
 
-* local inverter, the pfet tail needs clk low to evaluate
-xckn   clkb  clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+* local inverter, the pfet tail needs clk low to evaluate; the strong nfet
+* turns the tail on early
+xckn   clkb  clk   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xckp   clkb  clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1  ps=3.1
 
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
 
-* tail, small drop against the 0.54 V overdrive of the pair
-xtail  tail  clkb  vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+xtail  tail  clkb  vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
 
-* input pair, WL of 4.2 um2 each keeps the pair's offset near 7.5 mV sigma
-xinp   xp    gatep tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.6 ps=24.6
-xinn   xn    gaten tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.6 ps=24.6
+* input pair, WL of 5.6 um2 each
+xinp   xp    gatep tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64  as=4.64  pd=32.6 ps=32.6
+xinn   xn    gaten tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64  as=4.64  pd=32.6 ps=32.6
 
-* The tail's rise at each clock edge kicks both gates. Seven comparators kick
-* v2 together but each tap only once, and without these resistors the
-* thresholds moved by 60 to 240 mV. With 11 kOhm in each input the kick stays
-* on the gates as common mode, and the thresholds move together by 23 to
-* 37 mV at typical, which the integrator absorbs. The cost is about 0.4 ns of
-* input lag.
+* 11 kOhm in each input keeps the clock-edge kick on the gates as common mode
 xrinp  inp   gatep vss  sky130_fd_pr__res_high_po_0p35 l=10
 xrinn  inn   gaten vss  sky130_fd_pr__res_high_po_0p35 l=10
 
@@ -40,9 +35,10 @@ xrinn  inn   gaten vss  sky130_fd_pr__res_high_po_0p35 l=10
 xlpp   sp    sn    xp    vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlpn   sn    sp    xn    vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* cross-coupled nfets
-xlnp   sp    sn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xlnn   sn    sp    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Cross-coupled nfets, lvt so that regeneration starts at a lower common
+* mode of the latch nodes (0.12 ns sooner at slow_cold).
+xlnp   sp    sn    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xlnn   sn    sp    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * Only the latch nodes are reset. The pair's drains settle at about one pfet
 * threshold through the cross pfets, which saves that part of the swing on
@@ -51,34 +47,45 @@ xrsp   sp    clkb  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 
 xrsn   sn    clkb  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* SR latch
+* Output latch
 * ----------------------------------------------------------------------------
 
-* Equal inverters isolate the latch nodes. A NAND gate loaded directly on sp
-* and sn presents a state-dependent capacitance and gives hysteresis.
-xnip   spb   sp    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-xpip   spb   sp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xnin   snb   sn    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-xpin   snb   sn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+* Equal inverters isolate the latch nodes, so their load does not depend on
+* the stored decision. The weak pfet lowers the trip point for the rising
+* node.
+xnip   spb   sp    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+xpip   spb   sp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+xnin   snb   sn    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+xpin   snb   sn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 
-* NAND pair, snb low (inp above inn) sets q
-xnq1   q     snb   na    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xnq2   na    qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xpq1   q     snb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xpq2   q     qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xnb1   qb    spb   nb    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xnb2   nb    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xpb1   qb    spb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
-xpb2   qb    q     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+* second inverters give the rising set signals for the pull-downs
+xnip2  spr   spb   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+xpip2  spr   spb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+xnin2  snr   snb   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+xpin2  snr   snb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+
+* Set-reset stage driven on both sides at once: sn high (inp above inn) pulls
+* q up through snb and qb down through snr, so neither side waits for the
+* other as in a NAND latch. The keeper holds the state through reset.
+xqu    q     snb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xqd    q     spr   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbu    qb    spb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xbd    qb    snr   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* keeper
+xkqn   q     qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+xkqp   q     qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+xkbn   qb    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+xkbp   qb    q     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
 
 * one stage each, sized for about 50 fF of TG gates
-xnop   outp  qb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpop   outp  qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xnon   outn  q     vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpon   outn  q     vdd   vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xnop   outp  qb    vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xpop   outp  qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+xnon   outn  q     vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xpon   outn  q     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
 
 .ends strongarm_comparator

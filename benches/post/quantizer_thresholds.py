@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# quantizer_thresholds.py  Worst quantizer threshold against its ideal level
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from padprobe import measure  # noqa: E402
+
+LEVELS = 7
+
+
+def threshold_errors(path):
+    """Flip point of each comparator less its ideal level vdd*(k+5)/18, in volts."""
+    levels, errors = measure.read_columns(path, 2)
+    if levels.size != LEVELS or not np.array_equal(levels, np.arange(1, LEVELS + 1)):
+        raise measure.MeasureError(f"{path}: expected levels 1 to {LEVELS}, found {levels.size} rows")
+    return errors
+
+
+def worst_error(errors):
+    """Largest threshold error by magnitude, as a magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the threshold errors are empty or not finite")
+    return float(np.max(np.abs(errors)))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        errors = threshold_errors(folder / "thresholds.txt")
+        worst = worst_error(errors)
+    except measure.MeasureError as error:
+        print(f"quantizer_thresholds: {error}", file=sys.stderr)
+        return 1
+
+    print(f"threshold_error_mv = {1e3 * worst:.4f}")
+    for level in range(1, LEVELS + 1):
+        print(f"threshold_k{level}_mv = {1e3 * errors[level - 1]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
