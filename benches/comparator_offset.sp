@@ -112,14 +112,18 @@ cloadn7 outn7   0      50f
 set num_threads=1
 save v(clk) v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7)
 
-* Bisection of both trial levels, 16 steps over +-64 mV (2 uV at the end).
-* A decision taken at edge 2 is read 0.2 ns before edge 3, and so on.
+* Bisection of both trial levels, 10 steps over +-64 mV (125 uV at the end).
+* A decision taken at edge 2 is read 0.2 ns before edge 3, and so on. The
+* search and the toggle run take the same 10 ps step: at 20 ps the pfet
+* cells' flip level came out up to 1.6 mV off the one found at 10 and 5 ps
+* (which agree within 0.1 mV), so the toggle run's +-1 mV about it stayed on
+* one side (design notes 6.5).
 let lowa  = vector(7)*0 - 64m
 let higha = vector(7)*0 + 64m
 let lowb  = lowa
 let highb = higha
 let step  = 0
-while step < 16
+while step < 10
   let trya = (lowa + higha)/2
   let tryb = (lowb + highb)/2
   alter vtrya1 dc = trya[0]
@@ -136,7 +140,7 @@ while step < 16
   alter vtryb5 dc = tryb[4]
   alter vtryb6 dc = tryb[5]
   alter vtryb7 dc = tryb[6]
-  tran 20p 44n 0 20p
+  tran 10p 44n 0 10p
   meas tran higha1 find v(outp1) at=26.8333n
   meas tran higha2 find v(outp2) at=26.8333n
   meas tran higha3 find v(outp3) at=26.8333n
@@ -196,7 +200,7 @@ alter vctr6 dc = centre[5]
 alter vctr7 dc = centre[6]
 alter vsearch dc = 0
 alter vtoggle dc = 1m
-tran 5p 70n 0 5p
+tran 10p 70n 0 10p
 wrdata toggle.txt v(clk) v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7)
 .endc
 

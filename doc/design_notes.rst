@@ -243,6 +243,23 @@ the operating point, so the decision-time script skips the first two
 decisions. A 1 kH loop-break inductor loaded OTA2's output at 10 Hz and hid
 its DC gain, so the inductor is 1e9 H.
 
+5.7 Split quantizer
+-------------------
+
+The decision time of 5.4 is met by a split quantizer: thresholds 1 to 3
+keep a pfet-input StrongARM (``strongarm_comparator``, pair 16/0.35 um,
+lvt cross nfets, a faster output path), and thresholds 4 to 7, where a
+pfet pair has little source-gate voltage, take an nfet_01v8_lvt-input
+StrongARM (``strongarm_comparator_n``, pair 12/0.15 um, 8 um tail on clk).
+The two cells kick v2 in opposite directions at the clock edges, which
+halves the peak kick, and each ladder tap carries 1 pF against the kick.
+With 1 mV of input the slowest threshold decides in 0.862 ns at
+slow_cold, 0.767 ns at slow_hot_1v62 and 0.693 ns at sf_cold_1v62
+(``comparator_offset``, schematic). Over v2's range at slow_cold (0.45 to
+1.17 V, v2 through 2 kOhm, a staircase through the mid-points between the
+thresholds and full-range jumps) every code came out right, each within
+0.88 ns.
+
 6. Testbenches
 ==============
 
@@ -290,6 +307,37 @@ reading, which is taken with Cc switched in, requires a capacitive branch.
 The known-answer test of the trim first used ngspice's sw element in its
 stand-in array, which stays open in an AC analysis whatever its control
 voltage, so every bit read zero. The stand-in uses level-1 MOS switches.
+
+6.5 Offset bench's toggle run off the searched flip level
+---------------------------------------------------------
+
+``comparator_offset`` failed on 4 of the first 8 typical mismatch samples
+(12 of 30): in the toggle run, which sets each comparator 1 mV either side of
+the flip level found by the search, one of the pfet-input comparators kept
+one output for every cycle, and the decision-time script found no crossing.
+The suspected cause, an unreset input-pair drain that carries the last
+decision into the next one, was ruled out by simulation. After a decision
+at +40 mV and one at -40 mV, the reset state before the next decision
+differs by 4 uV across the pfet cell's pair drains (0.95 mV in common) and
+by 89 uV across the nfet cell's (0.4 to 0.5 mV in common), and the two flip
+levels of the search differ by 0.01 mV (pfet) and 0.2 mV (nfet). A
+bisection that held each input constant for all cycles gave the same flip
+levels as the search, within 0.15 mV.
+
+The cause was the bench's time step. The search ran at a 20 ps maximum
+step and the toggle run at 5 ps. With the search's centres, the toggle run
+toggled every comparator at 20 ps and stuck comparator 1 at 5 ps. A
+bisection of sample 1 gave the pfet cells' flip levels 5.32, 0.84 and
+8.10 mV at 20 ps, 3.73, 1.60 and 7.91 mV at 10 ps and 3.79, 1.51 and
+7.84 mV at 5 ps; the nfet cells moved by less than 0.2 mV. At 20 ps the
+pfet cell's flip level is off by up to 1.6 mV, more than the toggle run's
+1 mV. Both runs of the bench now take 10 ps, and the search 10 bisection
+steps (125 uV) instead of 16, which keeps a sample near its former run
+time. No circuit change was made for this.
+
+A debugging run outside signoff must use signoff's start-up file
+(``SPICE_USERINIT_DIR`` pointing at the run's ``spice`` folder, with
+``ngbehavior=hsa``): without it the same deck gave other flip levels.
 
 7. Whole channel at the corners
 ===============================
