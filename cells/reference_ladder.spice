@@ -36,15 +36,20 @@ xen    foot   en     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2
 * Decoupling
 * ----------------------------------------------------------------------------
 
-* 1 pF a tap against comparator kickback. With 500 fF the kick left the taps
+* 3 pF a tap against comparator kickback. With 500 fF the kick left the taps
 * 9 to 14 mV off at the decision instant (quantizer_thresholds, typical).
-xd1    ref1   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd2    ref2   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd3    ref3   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd4    ref4   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd5    ref5   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd6    ref6   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
-xd7    ref7   vss    sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+* With 1 pF the kick's charge, which the string returns only over tens of
+* ns, settled the taps 11.5, 10.1 and 6.0 mV low (taps 1 to 3, pfet cells)
+* and 2.2 to 6.3 mV high (taps 4 to 7, nfet cells) after 12 cycles at
+* typical; 3 pF leaves 3.6 mV at most, reached after about 30 cycles
+* (design notes 5.8).
+xd1    ref1   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd2    ref2   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd3    ref3   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd4    ref4   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd5    ref5   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd6    ref6   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
+xd7    ref7   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
 
 * vmid is ref4 through a 50 kOhm, 500 fF filter, away from the kickback
 xrmid  ref4   vmid   vss    sky130_fd_pr__res_high_po_0p35 l=49.3

@@ -252,13 +252,37 @@ lvt cross nfets, a faster output path), and thresholds 4 to 7, where a
 pfet pair has little source-gate voltage, take an nfet_01v8_lvt-input
 StrongARM (``strongarm_comparator_n``, pair 12/0.15 um, 8 um tail on clk).
 The two cells kick v2 in opposite directions at the clock edges, which
-halves the peak kick, and each ladder tap carries 1 pF against the kick.
+halves the peak kick, and each ladder tap carries 3 pF against the kick
+(5.8).
 With 1 mV of input the slowest threshold decides in 0.862 ns at
 slow_cold, 0.767 ns at slow_hot_1v62 and 0.693 ns at sf_cold_1v62
 (``comparator_offset``, schematic). Over v2's range at slow_cold (0.45 to
 1.17 V, v2 through 2 kOhm, a staircase through the mid-points between the
 thresholds and full-range jumps) every code came out right, each within
 0.88 ns.
+
+5.8 Ladder taps settle off their DC level under the kick
+--------------------------------------------------------
+
+Each comparator's gate charge swings at both clock edges, and the string
+(about 30 kOhm from a middle tap) returns it to the tap's 1 pF only over
+tens of ns, so the taps settle, over some 12 cycles at typical, at a level
+set by the kick: 11.5, 10.1 and 6.0 mV low at taps 1 to 3 (pfet cells) and
+2.2, 5.3, 6.1 and 6.3 mV high at taps 4 to 7 (nfet cells), with v2 below
+every threshold after the staircase (a 400 ns run of the
+``quantizer_thresholds`` deck at typical). ``quantizer_thresholds`` takes
+comparator k at edge k, when taps 1 and 2 had moved only 2.8 and about
+5 mV, so it understates the settled error by up to 8.7 mV at threshold 1;
+its mismatch samples, worst 19.8 mV with 1 pF, would have reached about
+20.6 mV settled. With 3 pF a tap the settled shifts are 3.6, 3.0 and 2.1 mV
+low and 1.7 to 2.5 mV high, reached after about 30 cycles, and the tap
+decoupling is now 3 pF (38 x 38 um MIM, about 10 100 um2 for the seven). The
+bench still takes each comparator within its first seven cycles; a warm-up
+of some 30 cycles before the staircase would measure the settled taps, at
+about three times the run time. With 3 pF the bench gives 1.42, 1.02 and
+2.52 mV at typical, slow_cold and fast_hot, and 18.9 mV in the worst of its
+10 typical mismatch samples; ``quantizer_kick`` leaves 1.63, 1.87 and
+0.98 mV on v2 and the quantizer takes 0.235 mW at typical.
 
 6. Testbenches
 ==============
@@ -333,7 +357,10 @@ bisection of sample 1 gave the pfet cells' flip levels 5.32, 0.84 and
 pfet cell's flip level is off by up to 1.6 mV, more than the toggle run's
 1 mV. Both runs of the bench now take 10 ps, and the search 10 bisection
 steps (125 uV) instead of 16, which keeps a sample near its former run
-time. No circuit change was made for this.
+time. No circuit change was made for this. With the bench mended all 30
+typical samples pass: the offset sigma is 8.35 mV at threshold 1 (pfet cell)
+and 5.57 mV at threshold 7 (nfet cell), the hysteresis at most 0.125 mV
+(pfet) and 0.25 mV (nfet), and the decision at most 0.504 ns.
 
 A debugging run outside signoff must use signoff's start-up file
 (``SPICE_USERINIT_DIR`` pointing at the run's ``spice`` folder, with
