@@ -288,6 +288,47 @@ the operating point, so the decision-time script skips the first two
 decisions. A 1 kH loop-break inductor loaded OTA2's output at 10 Hz and hid
 its DC gain, so the inductor is 1e9 H.
 
+5.7 Split quantizer
+-------------------
+
+The decision time of 5.4 is met by a split quantizer: thresholds 1 to 3
+keep a pfet-input StrongARM (``strongarm_comparator``, pair 16/0.35 um,
+lvt cross nfets, a faster output path), and thresholds 4 to 7, where a
+pfet pair has little source-gate voltage, take an nfet_01v8_lvt-input
+StrongARM (``strongarm_comparator_n``, pair 12/0.15 um, 8 um tail on clk).
+The two cells kick v2 in opposite directions at the clock edges, which
+halves the peak kick, and each ladder tap carries 3 pF against the kick
+(5.8).
+With 1 mV of input the slowest threshold decides in 0.862 ns at
+slow_cold, 0.767 ns at slow_hot_1v62 and 0.693 ns at sf_cold_1v62
+(``comparator_offset``, schematic). Over v2's range at slow_cold (0.45 to
+1.17 V, v2 through 2 kOhm, a staircase through the mid-points between the
+thresholds and full-range jumps) every code came out right, each within
+0.88 ns.
+
+5.8 Ladder taps settle off their DC level under the kick
+--------------------------------------------------------
+
+Each comparator's gate charge swings at both clock edges, and the string
+(about 30 kOhm from a middle tap) returns it to the tap's 1 pF only over
+tens of ns, so the taps settle, over some 12 cycles at typical, at a level
+set by the kick: 11.5, 10.1 and 6.0 mV low at taps 1 to 3 (pfet cells) and
+2.2, 5.3, 6.1 and 6.3 mV high at taps 4 to 7 (nfet cells), with v2 below
+every threshold after the staircase (a 400 ns run of the
+``quantizer_thresholds`` deck at typical). ``quantizer_thresholds`` takes
+comparator k at edge k, when taps 1 and 2 had moved only 2.8 and about
+5 mV, so it understates the settled error by up to 8.7 mV at threshold 1;
+its mismatch samples, worst 19.8 mV with 1 pF, would have reached about
+20.6 mV settled. With 3 pF a tap the settled shifts are 3.6, 3.0 and 2.1 mV
+low and 1.7 to 2.5 mV high, reached after about 30 cycles, and the tap
+decoupling is now 3 pF (38 x 38 um MIM, about 10 100 um2 for the seven). The
+bench still takes each comparator within its first seven cycles; a warm-up
+of some 30 cycles before the staircase would measure the settled taps, at
+about three times the run time. With 3 pF the bench gives 1.42, 1.02 and
+2.52 mV at typical, slow_cold and fast_hot, and 18.9 mV in the worst of its
+10 typical mismatch samples; ``quantizer_kick`` leaves 1.63, 1.87 and
+0.98 mV on v2 and the quantizer takes 0.235 mW at typical.
+
 6. Testbenches
 ==============
 
@@ -335,6 +376,40 @@ reading, which is taken with Cc switched in, requires a capacitive branch.
 The known-answer test of the trim first used ngspice's sw element in its
 stand-in array, which stays open in an AC analysis whatever its control
 voltage, so every bit read zero. The stand-in uses level-1 MOS switches.
+
+6.5 Offset bench's toggle run off the searched flip level
+---------------------------------------------------------
+
+``comparator_offset`` failed on 4 of the first 8 typical mismatch samples
+(12 of 30): in the toggle run, which sets each comparator 1 mV either side of
+the flip level found by the search, one of the pfet-input comparators kept
+one output for every cycle, and the decision-time script found no crossing.
+The suspected cause, an unreset input-pair drain that carries the last
+decision into the next one, was ruled out by simulation. After a decision
+at +40 mV and one at -40 mV, the reset state before the next decision
+differs by 4 uV across the pfet cell's pair drains (0.95 mV in common) and
+by 89 uV across the nfet cell's (0.4 to 0.5 mV in common), and the two flip
+levels of the search differ by 0.01 mV (pfet) and 0.2 mV (nfet). A
+bisection that held each input constant for all cycles gave the same flip
+levels as the search, within 0.15 mV.
+
+The cause was the bench's time step. The search ran at a 20 ps maximum
+step and the toggle run at 5 ps. With the search's centres, the toggle run
+toggled every comparator at 20 ps and stuck comparator 1 at 5 ps. A
+bisection of sample 1 gave the pfet cells' flip levels 5.32, 0.84 and
+8.10 mV at 20 ps, 3.73, 1.60 and 7.91 mV at 10 ps and 3.79, 1.51 and
+7.84 mV at 5 ps; the nfet cells moved by less than 0.2 mV. At 20 ps the
+pfet cell's flip level is off by up to 1.6 mV, more than the toggle run's
+1 mV. Both runs of the bench now take 10 ps, and the search 10 bisection
+steps (125 uV) instead of 16, which keeps a sample near its former run
+time. No circuit change was made for this. With the bench mended all 30
+typical samples pass: the offset sigma is 8.35 mV at threshold 1 (pfet cell)
+and 5.57 mV at threshold 7 (nfet cell), the hysteresis at most 0.125 mV
+(pfet) and 0.25 mV (nfet), and the decision at most 0.504 ns.
+
+A debugging run outside signoff must use signoff's start-up file
+(``SPICE_USERINIT_DIR`` pointing at the run's ``spice`` folder, with
+``ngbehavior=hsa``): without it the same deck gave other flip levels.
 
 7. Whole channel at the corners
 ===============================
