@@ -62,7 +62,36 @@ earlier fast_hot run (74 nV^2/Hz in all) gave Rf 26.3, the input pair 28.7,
 the nfet mirror 7.4 and the pfet sources 6.3 nV^2/Hz. The kit's lvt model
 gives a channel noise of about 1.4 times 4kT/gm, and weak-inversion gm falls
 at 85 C. Three attempts are recorded in ``doc/attempts/ota1_noise_1.txt`` to
-``ota1_noise_3.txt``. The row stays in ``signoff/pending``.
+``ota1_noise_3.txt``.
+
+1.7 Mirror-side cascode in triode at 1.62 V and 85 C
+----------------------------------------------------
+
+At the crossed corners every 85 C case missed the row (9.68 nV/rtHz at
+slow_hot_1v62). There the nfet mirror's gate sat at 1.05 V and left the
+mirror-side pfet cascode in triode (Vds 0.14 V against a Vdsat of 0.27 V), so
+the pfet-source bias reached the output with 21 nV^2/Hz. The mirror is now
+lvt (1/0.8 um), which also removed most of its 1/f noise, the tail carries
+230 uA (48 units), the pair is 160/0.2 um, the cascodes 12 um wide, the
+sources 2/3 um, and Rf is 65 kOhm instead of 50. ``ota1_noise`` is 6.48
+nV/rtHz at typical, 5.95 at slow_cold, 7.69 at fast_hot and 7.78 at
+fast_hot_1v62, the worst crossed corner, with both phase-margin rows above
+55 degrees (schematic). OTA1 draws 254 uA at typical instead of 219. The
+loop calculation keeps its signal transfer within -0.7 to 0 dB (water) and
+-1.9 to -1.2 dB (gel) with Rf at 65 kOhm, and at 80 kOhm the gel fit with
+Cs 3.0 pF collapses, so 65 kOhm is the smallest Rf that meets the row with
+margin in the loop. At a fixed current, L = 0.2 um for the pair gains 4 to
+5 degrees of light-load margin over 0.3 um for 3 % of its gm.
+
+1.8 False crossings in ota1_loop
+--------------------------------
+
+Two trial sizings gave heavy-load phase margins of 3.8 and -188 degrees, at
+unity-gain crossings between 340 MHz and 1 GHz that were not in the loop.
+The sparse solver with the 1 F servo capacitor of the loop break made them.
+``ota1_loop`` now uses KLU and a 1 TOhm, 1 uF servo (the same time
+constant), and on the design both benches agree within 0.05 degrees at all
+13 corners.
 
 2. Bias
 =======
