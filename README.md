@@ -109,10 +109,10 @@ The pins are placed as given in the following table.
 KLayout deck or in Magic's full rules, matches the layout to
 `cells/compensation_array.spice` with netgen, and holds the Cc rows on the
 extracted netlist (capacitance only) at every corner: DNL at most 0.15 LSB,
-monotonic, and a span from 32 fF to 3.58 pF at fast_hot. The extracted wire
-load is 22.5 fF on vg and 87 fF on the Rc node, which the channel benches add
-to the schematic array. A planted layout fault (one MSB unit wired to bit 4)
-is caught by the extracted DNL row.
+monotonic, and a span from 32 fF to 3.58 pF at fast_hot. Every bench of
+`signoff/padprobe.toml` that uses the array, the whole-channel runs
+included, simulates its extracted netlist. A planted layout fault (one MSB
+unit wired to bit 4) is caught by the extracted DNL row.
 
 ![Compensation array layout](doc/figures/compensation_array_layout.png)
 
