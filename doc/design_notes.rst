@@ -529,3 +529,59 @@ The benches now take Cc one code under the least residual of that copy
 (``padprobe/capacitance_trim.py``, ``benches/channel.py``). With the
 extracted array the rule moves from code 28 to 33 at typical, 24 to 28 at
 slow_cold and 33 to 37 at fast_hot (Cs 2 pF).
+
+7.4 Landed channel at the corners
+---------------------------------
+
+With the third DAC, the 65 kOhm first stage, the split quantizer, the
+residual trim and the extracted array in every bench, ``channel_tone`` gives
+the figures in the following table (512 cycles after 240, water fit unless
+named, schematic blocks with the extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cc, Rc
+     - SQNR (dB)
+     - Peak 8 to 12 MHz (dB)
+     - Power (mW)
+   * - typical
+     - 33, 3
+     - 35.2
+     - 17.7
+     - 1.058
+   * - slow_cold
+     - 28, 3
+     - 16.2
+     - 15.3
+     - 0.765
+   * - fast_hot
+     - 37, 2
+     - 41.4
+     - 17.6
+     - 1.562
+   * - typical, gel fit
+     - 26, 4
+     - 37.5
+     - 12.8
+     - 1.053
+   * - typical, Cs 1.2 pF
+     - 21, 5
+     - 37.3
+     - 12.9
+     - 1.056
+   * - typical, Cs 3.0 pF
+     - 47, 2
+     - 34.4
+     - 21.4
+     - 1.071
+
+The period-two cycling of section 7.3 is gone: the code steps by at most 4
+(2 to 3 at most corners) and v2 stays within 0.48 to 1.47 V. Two faults
+remain. At slow_cold the loop is overloaded from en until about 2.1 us,
+while vmain settles through its 67 kOhm divider (design review, finding 31),
+and the record starts at 2.0 us, so the figure holds the end of that
+start-up. The largest bin from 8 to 12 MHz is at every corner bin 42, the
+tone's second harmonic, which an Rc that changes with vcomp's level
+(finding 26) can produce.

@@ -202,26 +202,32 @@ that covers it. Findings whose fix is not in the channel yet stand in
      - The DAC is the weakest block: end steps 18 % long and 20 % short at
        slow_cold, history on the end codes, 7-code steps settling in 19 to
        32 ns, 141 to 151 uA against 100.
-     - Not fixed in the channel yet. A faster DAC with a compensated vmain
-       divider is designed at block level and is not in the loop.
-     - Rows ``dac_settle_main``, ``dac_settle_comp``, ``dac_step_main`` and
-       ``dac_tg_ron`` (``dac_settle``, every corner), listed in
+     - The third DAC (design notes, section 3.9): static steps within
+       0.78 % at every corner, 86 to 117 uA, vmain at 0.62 to 0.97 ns.
+       7-code steps still settle in 9 to 19 ns and the tap pairs stay
+       above 1 kOhm.
+     - Rows ``dac_step_main``, ``dac_step_comp``, ``dac_tau_main`` and
+       ``dac_zout`` met; ``dac_settle_main``, ``dac_settle_comp`` and
+       ``dac_tg_ron`` (``dac_settle``, every corner) missed and listed in
        ``signoff/pending``.
    * - 19
      - medium
      - v2 dips by a median of 256 mV at typical (379 mV at fast_hot) at the
        comparators' reset edge.
-     - Not fixed in the channel yet. A split quantizer (nfet-input cells on
-       the upper thresholds) halves the peak at block level and is not in
-       the loop.
-     - Listed in ``signoff/pending`` (``quantizer_kick``).
+     - The split quantizer (nfet-input cells on the upper thresholds) and
+       3 pF ladder taps leave at most 1.9 mV of the kick at the next
+       decision. In the channel v2 stays within 0.48 to 1.47 V at every
+       corner.
+     - Row ``quantizer_kick`` (``quantizer_kick``, every corner); the
+       channel runs print ``v2_low_v`` and ``v2_high_v``.
    * - 20
      - medium
      - The comparator decides in 2.55 ns at the top threshold at slow_cold
        against 1 ns, so the loop delay depends on the code.
-     - As finding 19.
-     - Row ``comparator_decision`` (middle threshold only), listed in
-       ``signoff/pending``.
+     - As finding 19: 0.86 ns at slow_cold for the slowest threshold,
+       0.77 ns at slow_hot_1v62.
+     - Row ``comparator_decision`` (every threshold, every corner, and the
+       crossed corners).
    * - 21
      - high
      - The channel collapses at slow_cold (20.8 dB).
@@ -229,16 +235,17 @@ that covers it. Findings whose fix is not in the channel yet stand in
        ``ready``, so the loop started railed. The filter is shorted while
        reset is high, OTA1's bias diode takes 20 uA, and ``ready`` is
        delayed by about 100 ns (design notes, section 7.1).
-     - Row ``tone_corners`` (``channel_tone``, every corner): 31.8 dB at
-       slow_cold against 20.8, still short of 34 and listed.
+     - Row ``tone_corners`` (``channel_tone``, every corner). With the
+       landed blocks slow_cold converts once settled, but vmain's own
+       start-up (finding 31) keeps the loop overloaded until about 2.1 us
+       after en, inside the record; listed.
    * - 22
      - high
      - Rc Cc 10 to 20 % short of twice a 2.45 ns vmain time constant costs
        10 to 20 dB, and the two are built of unlike devices.
-     - The channel benches trim Rc with Cc so that Rc Cc stays constant
-       (``padprobe/capacitance_trim.py``). A vmain of 0.5 to 1 ns, which the
-       loop calculation (``padprobe/loop.py``) shows tolerant of a 20 %
-       error, needs the faster DAC of finding 18.
+     - vmain at 0.62 to 0.97 ns (finding 18), its passives like Rc's and
+       Cc's, and the trim reads vmain's time constant at each corner and
+       sets Rc Cc to twice it (findings 27 and 28).
      - ``tests/test_capacitance_trim.py`` (known answers, also through
        ngspice on a stand-in array), ``tests/test_loop.py``, rows
        ``tone_gel``, ``tone_cs_low`` and ``tone_cs_high`` at typical.
@@ -246,8 +253,11 @@ that covers it. Findings whose fix is not in the channel yet stand in
      - medium
      - With the real DAC the front end's echo-referred noise is 44.2 nV/rtHz
        against 26.0 with ideal taps.
-     - Not fixed in the channel yet (finding 18).
-     - Listed in ``signoff/pending`` (``vmain_source``).
+     - With the third DAC and the quieter first stage it is 32.9 nV/rtHz
+       at typical and 39.0 at fast_hot. vmain's source is within its line
+       of the budget (4.2 and 5.2 nV/rtHz), the vcomp path is not.
+     - ``frontend_noise`` (every corner); ``vcomp_path_noise`` in
+       ``signoff/pending``.
    * - 24
      - medium
      - The in-deck Cc rule was an ngspice control fragment without a test.
@@ -259,10 +269,11 @@ that covers it. Findings whose fix is not in the channel yet stand in
      - low
      - ``ready`` rose while the supply was still ramping in
        ``bias_startup``.
-     - The ready delay added for finding 21 made it worse (ready high at
-       the start of a ramp). The fix is known and listed.
-     - ``bias_startup`` prints ``ready_us``; ``make startup``. Both are
-       listed in ``signoff/pending``.
+     - The ready delay's capacitor is empty while not ready, so reset is
+       asserted from the start of a ramp, and ready rises once the bias
+       has settled (1.44 V at typical).
+     - ``bias_startup`` prints ``ready_us`` (every corner); ``make
+       startup`` is listed in ``signoff/pending``.
 
 3. Review of the fast vmain and the two-port trim
 =================================================
