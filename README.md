@@ -32,56 +32,58 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The figures below come from `bash .ci/run` in a fresh clone (the run that CI
-makes, 22 minutes on 8 cores), at the typical (tt, 1.8 V, 27 C), slow_cold
-(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every
-netlist is a schematic with junction areas and estimated wire loads, and the
-compensation array's wire loads are those of its extracted layout. The drawn
-array itself is signed off in its own configuration (section 3), but the
-channel benches do not simulate its extracted netlist yet. Each figure is
-the worst over the corners, and the corner that gave it is named. The
-behavioural model is not built, so the model rows are not measured.
+The figures below come from `signoff sim` runs of the benches that CI runs
+(`signoff run signoff/padprobe.toml`), at the typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners, and the
+sign-off run of a fresh clone repeats them. Every block is a schematic with
+junction areas and estimated wire loads, and the compensation array is its
+extracted layout in every bench. Each figure is the worst over the corners,
+and the corner that gave it is named. The behavioural model is not built,
+so the model rows are not measured.
 
 | Row | Bench | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ota1_noise | ota1_noise | <= 8 nV/rtHz | 8.71 | fast_hot | schematic | missed (7.46 at typical) |
-| ota1_phase_margin | ota1_loop | >= 55 deg | 99.7 | fast_hot | schematic | met |
-| ota1_phase_margin_light | ota1_loop | >= 55 deg | 59.7 | slow_cold | schematic | met |
-| ota2_phase_margin | ota2_loop | >= 55 deg | 69.3 | fast_hot | schematic | met |
-| comparator_offset | comparator_offset | sigma <= 12 mV | 7.32 | typical, 30 samples | schematic | met |
-| bias_startup | bias_startup | <= 5 us | 0.252 | slow_cold | schematic | met |
-| cc_dnl | cc_codes | <= 0.5 LSB | 0.065 | slow_cold | schematic | met |
-| cc_dnl_extracted | cc_codes | <= 0.5 LSB | 0.146 | slow_cold | extracted (compensation_array.toml) | met |
-| cc_monotonic, cc_monotonic_extracted | cc_codes | 1 | 1 | all | schematic, extracted | met |
-| cc_span_low | cc_codes | <= 1.2 pF | 0.0001 | fast_hot | schematic | met |
-| cc_span_low_extracted | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted (compensation_array.toml) | met |
-| cc_span_high | cc_codes | >= 3.0 pF | 3.40 | fast_hot | schematic | met |
-| cc_span_high_extracted | cc_codes | >= 3.0 pF | 3.58 | fast_hot | extracted (compensation_array.toml) | met |
-| tone_typical | channel_tone | >= 40 dB | 29.0 | typical | schematic | missed |
-| tone_corners | channel_tone | >= 34 dB | 27.5 | fast_hot | schematic | missed (31.8 at slow_cold) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.62 to -0.29 | fast_hot, slow_cold | schematic | met |
-| power | channel_tone | <= 1.2 mW | 1.089 | typical | schematic | met |
+| ota1_noise | ota1_noise | <= 8 nV/rtHz | 7.47 | fast_hot | schematic | met |
+| ota1_phase_margin | ota1_loop | >= 55 deg | 105.9 | fast_hot | schematic | met |
+| ota1_phase_margin_light | ota1_loop | >= 55 deg | 63.7 | slow_cold | schematic | met |
+| ota2_phase_margin | ota2_loop | >= 55 deg | 70.6 | fast_hot | schematic | met |
+| comparator_offset | comparator_offset | sigma <= 12 mV | 8.35 | typical, 30 samples | schematic | met |
+| bias_startup | bias_startup | <= 5 us | 0.249 | slow_cold | schematic | met |
+| cc_dnl | cc_codes | <= 0.5 LSB | 0.112 | slow_cold | extracted | met |
+| cc_monotonic | cc_codes | 1 | 1 | all | extracted | met |
+| cc_span_low | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted | met |
+| cc_span_high | cc_codes | >= 3.0 pF | 3.59 | fast_hot | extracted | met |
+| tone_typical | channel_tone | >= 40 dB | 35.2 | typical | schematic, array extracted | missed |
+| tone_corners | channel_tone | >= 34 dB | 16.2 | slow_cold | schematic, array extracted | missed (35.2 typical, 41.4 fast_hot) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.77 to -0.54 | fast_hot, slow_cold | schematic, array extracted | met |
+| power | channel_tone | <= 1.2 mW | 1.058 | typical | schematic, array extracted | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
 | model_agreement | model_agreement | <= 3 dB | | | model | not built |
-| tone_gel (project) | channel_tone | >= 34 dB | 26.7 | typical | schematic | missed |
-| tone_cs_low (project) | channel_tone | >= 34 dB | 38.1 | typical | schematic | met |
-| tone_cs_high (project) | channel_tone | >= 34 dB | 31.1 | typical | schematic | missed |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 15.6 | fast_hot | schematic | missed (11.1 at typical) |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 33.1 | typical | schematic | missed |
-| dac_settle_comp (project) | dac_settle | <= 6 ns | 20.3 | slow_cold | schematic | missed |
-| dac_step_main (project) | dac_settle | <= 3 % | 3.50 | slow_cold | schematic | missed |
-| dac_step_comp (project) | dac_settle | <= 3 % | 0.037 | slow_cold | schematic | met |
-| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 16 043 | slow_cold | schematic | missed |
-| comparator_decision (project) | comparator_offset | <= 1 ns | 1.29 | slow_cold | schematic | missed |
-| cc_dnl_mismatch, cc_monotonic_mismatch (project) | cc_codes | <= 0.5 LSB, 1 | 0.037, 1 | typical, 10 samples | schematic | met |
+| tone_gel (project) | channel_tone | >= 34 dB | 37.5 | typical | schematic, array extracted | met |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 37.3 | typical | schematic, array extracted | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 34.4 | typical | schematic, array extracted | met |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 17.7 | typical | schematic, array extracted | missed (the tone's second harmonic) |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 19.2 | typical | schematic, array extracted | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 12.0 | fast_hot | schematic, array extracted | missed |
+| dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.78, 0.08 | fast_hot, slow_cold | schematic | met |
+| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.618 to 0.971 | fast_hot, slow_cold | schematic | met |
+| dac_zout (project) | dac_settle | <= 100 Ohm | 96.5 | fast_hot | schematic | met |
+| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 28 986 | slow_cold | schematic | missed |
+| dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.25, 2.26, 0.37 | typical, 10 samples | schematic | met |
+| comparator_decision (project) | comparator_offset | <= 1 ns | 0.862 | slow_cold | schematic | met |
+| quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.235 | slow_cold, typical | schematic | met |
+| quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 2.52 | fast_hot | schematic | met |
+| cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.105 | typical, 10 samples | extracted | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
-its reason, so the verdict of the sign-off run is SIGNOFF OPEN. The slow_cold
-collapse of the first cut (20.8 dB) is mended (31.8 dB), but the loop does
-not hold its rows with the present DAC (design notes, sections 7.1 and 7.2).
-The trim codes of each run are printed with its figures: Cc 31 and Rc 8 for
-the water fit at typical, 26 and 3 at slow_cold, 36 and 9 at fast_hot.
+its reason, so the verdict of the sign-off run is SIGNOFF OPEN. The channel
+benches trim the array at each corner: Cc one code under the code whose
+front-end residual is least, and Rc so that Rc Cc is twice vmain's time
+constant (design notes, sections 4.3 and 7.3). The codes of each run are
+printed with its figures: Cc 33 and Rc 3 for the water fit at typical, 28
+and 3 at slow_cold, 37 and 2 at fast_hot. At slow_cold the loop is still
+overloaded when the record starts (design notes, section 7.4).
 
 ## 3. Compensation array layout
 
@@ -121,7 +123,7 @@ unit wired to bit 4) is caught by the extracted DNL row.
 The main job runs the whole channel on transistors at the typical corner on
 the water-fit element, trims Cc and Rc, prints the in-band SQNR and the trim
 codes, and writes the output spectrum to `build/tone_spectrum_typical.png`
-(about 30 minutes of one core):
+(about 40 minutes of one core):
 
     make tone
 
