@@ -298,8 +298,8 @@ The comparator decides in 0.71 to 0.76 ns at typical but 1.29 ns at
 slow_cold with 1 mV at 0.81 V common mode, against the 1 ns timing budget.
 Input pairs of 8, 12 and 16 um, lvt cross-coupled nfets, a 10 um tail and
 3 um cross pfets did not reach 1 ns. The limit is the pfet pair's current at
-0.54 V source-gate voltage and 0 C. Row ``comparator_decision`` stays
-listed.
+0.54 V source-gate voltage and 0 C. The split quantizer of section 5.7
+mends it.
 
 5.5 Miller OTA polarity and current
 -----------------------------------
@@ -497,8 +497,9 @@ own in ``signoff/compensation_array.toml``.
 With the schematic array and those loads, ``channel_tone`` gives 29.0 dB at
 typical, 31.8 dB at slow_cold and 27.5 dB at fast_hot (512 cycles, Rc from
 the bench trim at codes 8, 3 and 9). The first cut's 42.4 dB at typical was
-made with 15 fF on the Rc node and Rc fixed at code 7, so the tone rows are
-listed again in ``signoff/pending``.
+made with 15 fF on the Rc node and Rc fixed at code 7. With the third DAC in
+the loop every bench simulates the extracted array again (sections 7.3 and
+7.4).
 
 
 7.3 Period-two cycling from the virtual ground's own capacitance
