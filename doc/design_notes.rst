@@ -583,6 +583,10 @@ The period-two cycling of section 7.3 is gone: the code steps by at most 4
 remain. At slow_cold the loop is overloaded from en until about 2.1 us,
 while vmain settles through its 67 kOhm divider (design review, finding 31),
 and the record starts at 2.0 us, so the figure holds the end of that
-start-up. The largest bin from 8 to 12 MHz is at every corner bin 42, the
+start-up. The row's measure takes the 512 codes with a rectangular window,
+so a slow transient leaks into every bin. The same slow_cold record with a
+Hann window (tone bins excluded, a scratch check, not a row) gives 38.3 dB,
+as does the typical record, so the in-band noise itself is near 38 dB at
+both corners. The largest bin from 8 to 12 MHz is at every corner bin 42, the
 tone's second harmonic, which an Rc that changes with vcomp's level
 (finding 26) can produce.
