@@ -30,10 +30,11 @@ def main():
         sys.exit("usage: record_run.py BENCH CORNER RECORD [signoff sim options]")
     bench, corner, record = sys.argv[1:4]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + sys.argv[4:]
+    started_at = commit()
     result = subprocess.run(command, capture_output=True, text=True)
     lines = [
         f"# {bench} at {corner}, written by scripts/record_run.py",
-        f"# commit: {commit()}",
+        f"# commit: {started_at}",
         f"# netlists: {netlists()}",
         f"# command: {' '.join(command)}",
         f"# exit status: {result.returncode}",
