@@ -32,10 +32,9 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the benches that CI runs
-(`signoff run signoff/padprobe.toml`), at the typical (tt, 1.8 V, 27 C),
-slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners, and the
-sign-off run of a fresh clone repeats them. Every block is a schematic with
+The figures below come from `bash .ci/run` in a fresh clone (55 minutes on
+8 cores, with other runs beside it), at the typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every block is a schematic with
 junction areas and estimated wire loads, and the compensation array is its
 extracted layout in every bench. Each figure is the worst over the corners,
 and the corner that gave it is named. The behavioural model is not built,
@@ -72,6 +71,8 @@ so the model rows are not measured.
 | dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 28 986 | slow_cold | schematic | missed |
 | dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.25, 2.26, 0.37 | typical, 10 samples | schematic | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.862 | slow_cold | schematic | met |
+| comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
+| quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 18.9 | typical, 10 samples | schematic | met |
 | quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.235 | slow_cold, typical | schematic | met |
 | quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 2.52 | fast_hot | schematic | met |
 | cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.105 | typical, 10 samples | extracted | met |
