@@ -31,6 +31,17 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
+def code_offset(text):
+    """A trim offset in codes; a sweep passes it as a number such as -1.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"trim offset {text!r} is not a number") from None
+    if not value.is_integer():
+        raise MeasureError(f"trim offset {text!r} is not a whole number of codes")
+    return int(value)
+
+
 def inline(path):
     """A deck with its project includes expanded, so it runs from any folder."""
     lines = []
@@ -213,7 +224,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     element = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in WATER.items()}
-    offsets = {name: int(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
+    offsets = {name: code_offset(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
 
     # Cc one code under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])

@@ -281,6 +281,16 @@ def test_cc_residuals_without_a_first_stage_fail(tmp_path):
         channel.cc_residuals(tmp_path, header, netlist, 1.8, 2e-12, tmp_path / "missing.spice")
 
 
+def test_code_offsets_as_a_sweep_passes_them():
+    assert channel.code_offset("-1.0") == -1
+    assert channel.code_offset("2") == 2
+    assert channel.code_offset("0") == 0
+    with pytest.raises(MeasureError):
+        channel.code_offset("0.5")
+    with pytest.raises(MeasureError):
+        channel.code_offset("one")
+
+
 def test_spice_numbers():
     assert channel.spice_number("1.525p") == pytest.approx(1.525e-12)
     assert channel.spice_number("9.44k") == pytest.approx(9440)
