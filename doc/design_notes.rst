@@ -440,6 +440,14 @@ A debugging run outside signoff must use signoff's start-up file
 (``SPICE_USERINIT_DIR`` pointing at the run's ``spice`` folder, with
 ``ngbehavior=hsa``): without it the same deck gave other flip levels.
 
+6.6 Trim sweep refused its offsets
+----------------------------------
+
+The first ``make trim_sweep`` stopped both of its runs at once:
+``signoff sim --at ccoffset=-1,1`` passes the values as -1.0 and 1.0, and
+``benches/channel.py`` read them as integers. The offsets are now read as
+numbers that must be whole (``code_offset``, with a test).
+
 7. Whole channel at the corners
 ===============================
 
