@@ -598,3 +598,9 @@ as does the typical record, so the in-band noise itself is near 38 dB at
 both corners. The largest bin from 8 to 12 MHz is at every corner bin 42, the
 tone's second harmonic, which an Rc that changes with vcomp's level
 (finding 26) can produce.
+
+A trim sweep at typical (``make trim_sweep``) puts the Rc rule at its
+optimum: Rc two codes either way gives 32.9 and 32.1 dB against 35.2 dB at
+the trimmed code 3. Cc one code either way gives 37.6 and 38.4 dB, both above
+the trimmed code's 35.2 dB. Single 512-cycle figures scatter by a few dB, so
+this shows no clear Cc optimum. It is not a case for moving the rule.
