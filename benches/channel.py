@@ -88,8 +88,8 @@ xcal cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 rcal0 rcal1 rcal2 rcal3 vdd_cal
 """ + CONTROL
 
 
-def admittances(folder, header, netlist, vdd, cases, reverse=False):
-    """Admittance of the array for each named case of Cc and Rc codes.
+def admittances(folder, header, netlist, vdd, cases):
+    """Forward and reverse admittance of the array for each named case of Cc and Rc codes.
 
     Forward is the current into vg per volt on the drive; reverse, the current
     out of vg per volt on vg. The other port is held at AC ground.
@@ -101,43 +101,34 @@ def admittances(folder, header, netlist, vdd, cases, reverse=False):
             steps.append(f"alter vcal{k} dc = {vdd * (cc >> k & 1)}")
         for k in range(4):
             steps.append(f"alter vrcal{k} dc = {vdd * (rc >> k & 1)}")
+        # the branch current of vcal_vg flows into the array's vg port
         steps += ["ac lin 1 5meg 5meg", f"let re_{name} = real(vcal_vg#branch)",
-                  f"let im_{name} = imag(vcal_vg#branch)", f"print re_{name} im_{name}"]
-        if reverse:
-            # the branch current of vcal_vg flows into the array's vg port
-            steps += ["alter @vcal_in[acmag] = 0", "alter @vcal_vg[acmag] = 1", "ac lin 1 5meg 5meg",
-                      f"let back_re_{name} = -real(vcal_vg#branch)", f"let back_im_{name} = -imag(vcal_vg#branch)",
-                      f"print back_re_{name} back_im_{name}", "alter @vcal_in[acmag] = 1", "alter @vcal_vg[acmag] = 0"]
+                  f"let im_{name} = imag(vcal_vg#branch)", f"print re_{name} im_{name}",
+                  "alter @vcal_in[acmag] = 0", "alter @vcal_vg[acmag] = 1", "ac lin 1 5meg 5meg",
+                  f"let back_re_{name} = -real(vcal_vg#branch)", f"let back_im_{name} = -imag(vcal_vg#branch)",
+                  f"print back_re_{name} back_im_{name}", "alter @vcal_in[acmag] = 1", "alter @vcal_vg[acmag] = 0"]
     text = TRIM_COPY.format(header=header, netlist=netlist, pins=pins, steps="\n".join(steps))
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", run_ngspice(folder, f"trim_{len(cases)}", text), re.M))
     try:
-        found = {name: complex(float(printed[f"re_{name}"]), float(printed[f"im_{name}"])) for name in cases}
-        if reverse:
-            back = {name: complex(float(printed[f"back_re_{name}"]), float(printed[f"back_im_{name}"]))
-                    for name in cases}
-            return found, back
+        forward = {name: complex(float(printed[f"re_{name}"]), float(printed[f"im_{name}"])) for name in cases}
+        reverse = {name: complex(float(printed[f"back_re_{name}"]), float(printed[f"back_im_{name}"]))
+                   for name in cases}
     except (KeyError, ValueError) as error:
         raise MeasureError(f"the trim copy printed no admittance for {error}") from None
-    return found
+    return forward, reverse
 
 
-def trim_codes(folder, header, netlist, vdd, cc, rcoffset, product_at):
-    """Capacitance of the array at Cc code cc, then the Rc code whose cancellation product is nearest product_at(cc)."""
+def trim_codes(folder, header, netlist, vdd, cc, rcoffset, product):
+    """The Rc code whose cancellation product at Cc code cc is nearest product, with Cc there."""
     if not 0 <= cc < 64:
         raise MeasureError(f"Cc code {cc} is outside 0 to 63")
-    cases = {"czero": (0, 0)} | {f"cbit{k}": (1 << k, 0) for k in range(6)}
-    found = admittances(folder, header, netlist, vdd, cases)
-    c_zero = trim.capacitance(found["czero"])
-    c_steps = trim.bit_steps(c_zero, [trim.capacitance(found[f"cbit{k}"]) for k in range(6)])
-    c_trim = trim.code_value(c_zero, c_steps, cc)
-
     cases = {f"rc{code}": (cc, code) for code in range(16)}
-    forward, reverse = admittances(folder, header, netlist, vdd, cases, reverse=True)
+    forward, reverse = admittances(folder, header, netlist, vdd, cases)
     products = [trim.cancellation_product(forward[f"rc{code}"], reverse[f"rc{code}"]) for code in range(16)]
-    rc = trim.rc_code(products, product_at(cc)) + rcoffset
+    rc = trim.rc_code(products, product) + rcoffset
     if not 0 <= rc < 16:
         raise MeasureError(f"Rc code {rc} is outside 0 to 15")
-    return rc, c_zero, c_trim, products[rc]
+    return rc, trim.series_capacitance(forward[f"rc{rc}"]), products[rc]
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +136,7 @@ def trim_codes(folder, header, netlist, vdd, cc, rcoffset, product_at):
 # ----------------------------------------------------------------------------
 
 # The DAC rests at code 3 with OTA1 as vmain's load, and the virtual ground
-# carries Cs, the array and the core's wire loads, as in the loop. A small
+# carries Cs, the array and the core's own wire loads, as in the loop. A small
 # current into the buffer input moves vcomp, vmain follows through the
 # divider, and vg follows vmain, so OTA1's input capacitance is bootstrapped
 # as in the loop.
@@ -153,6 +144,7 @@ FRONT_COPY = """* front end around the virtual ground
 .include {header}
 .include {netlist}
 .include {first_stage}
+.include {core}
 vsup_fe    vdd_fe    0  {{vdd}}
 ven_fe     en_fe     0  {{vdd}}
 vreset_fe  reset_fe  0  0
@@ -164,18 +156,18 @@ xdac_fe    high_fe high_fe high_fe 0 0 0 0 0 0 0 high_fe high_fe high_fe high_fe
 xfirst_fe  vmain_fe vg_fe vg_fe v1_fe ibias1_fe en_fe reset_fe vdd_fe 0  first_stage
 xarray_fe  vcomp_fe vg_fe cfe0 cfe1 cfe2 cfe3 cfe4 cfe5 rfe0 rfe1 rfe2 rfe3 vdd_fe 0  compensation_array
 cs_fe      vg_fe     0  {cs}
-cwire_fe_vmain  vmain_fe  0  20f
-cwire_fe_vcomp  vcomp_fe  0  30f
-cwire_fe_vg     vg_fe     0  40f
+xwires_fe  vmain_fe vcomp_fe vg_fe high_fe high_fe high_fe 0 0 0 0 0 0 0 high_fe high_fe high_fe high_fe 0
++          core_wires
 {pins}
 iprobe_fe  0  xdac_fe.selc  dc 0 ac 1u
 """ + CONTROL
 
 
-def front_end(folder, header, netlist, vdd, cs, name, codes, steps, first_stage):
+def front_end(folder, header, netlist, vdd, cs, name, codes, steps, first_stage,
+              core=ROOT / "cells/padprobe_channel.spice"):
     pins = [f"vcfe{k}  cfe{k}  0  {vdd * (codes[0] >> k & 1)}" for k in range(6)]
     pins += [f"vrfe{k}  rfe{k}  0  {vdd * (codes[1] >> k & 1)}" for k in range(4)]
-    text = FRONT_COPY.format(header=header, netlist=netlist, first_stage=first_stage, cs=repr(cs),
+    text = FRONT_COPY.format(header=header, netlist=netlist, first_stage=first_stage, core=core, cs=repr(cs),
                              pins="\n".join(pins), steps="\n".join(steps))
     return run_ngspice(folder, name, text)
 
@@ -228,19 +220,12 @@ def main():
 
     # Cc one code under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])
-    residuals = cc_residuals(folder, header, netlist, vdd, cs)
-    cc = trim.cc_code(residuals) + offsets["ccoffset"]
-    tau = {}
-
-    def product_at(code):
-        tau["main"] = vmain_time_constant(folder, header, netlist, vdd, cs, code)
-        return 2 * tau["main"]
-
-    rc, c_zero, c_trim, product = trim_codes(folder, header, netlist, vdd, cc, offsets["rcoffset"], product_at)
-    print(f"tau_main_ns = {1e9 * tau['main']:.4f}")
+    cc = trim.cc_code(cc_residuals(folder, header, netlist, vdd, cs)) + offsets["ccoffset"]
+    tau = vmain_time_constant(folder, header, netlist, vdd, cs, cc)
+    rc, c_trim, product = trim_codes(folder, header, netlist, vdd, cc, offsets["rcoffset"], 2 * tau)
+    print(f"tau_main_ns = {1e9 * tau:.4f}")
     print(f"cc_code = {cc}")
     print(f"rc_code = {rc}")
-    print(f"cc_zero_ff = {1e15 * c_zero:.2f}")
     print(f"cc_trim_pf = {1e12 * c_trim:.4f}")
     print(f"cs_over_cc = {cs / c_trim:.4f}")
     print(f"rc_product_ns = {1e9 * product:.4f}")

@@ -5,6 +5,7 @@
 
 .include cells/first_stage.spice
 .include cells/integrator.spice
+.include cells/padprobe_channel.spice
 .include benches/lib/element.spice
 
 .param rdesign = 4
@@ -123,23 +124,7 @@ vcal5 cal5 0 dc 0
 xcal  cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 r0 r1 r2 r3 vdd_cal 0  compensation_array
 
 * estimated wire loads, as in the channel
-cwire_vmain  vmain  0  20f
-cwire_vcomp  vcomp  0  30f
-cwire_elem   vg     0  40f
-cwire_t1     t1     0  15f
-cwire_t2     t2     0  15f
-cwire_t3     t3     0  15f
-cwire_t4     t4     0  15f
-cwire_t5     t5     0  15f
-cwire_t6     t6     0  15f
-cwire_t7     t7     0  15f
-cwire_tb1    tb1    0  15f
-cwire_tb2    tb2    0  15f
-cwire_tb3    tb3    0  15f
-cwire_tb4    tb4    0  15f
-cwire_tb5    tb5    0  15f
-cwire_tb6    tb6    0  15f
-cwire_tb7    tb7    0  15f
+xwires  vmain vcomp vg t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 0  core_wires
 
 * small-signal drives, off in the transient: a current into the buffer
 * input moves both taps, one into vcomp reads the buffer's output impedance

@@ -5,6 +5,7 @@
 
 .include cells/first_stage.spice
 .include cells/integrator.spice
+.include cells/padprobe_channel.spice
 .include benches/lib/element.spice
 
 .param rdesign = 4
@@ -77,9 +78,7 @@ vcal5 cal5 0 dc 0
 xcal  cal_in cal_vg cal0 cal1 cal2 cal3 cal4 cal5 r0 r1 r2 r3 vdd_cal 0  compensation_array
 
 * estimated wire loads, as in the channel
-cwire_vmain  vmain  0  20f
-cwire_vcomp  vcomp  0  30f
-cwire_elem   vg     0  40f
+xwires  vmain vcomp vg t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 0  core_wires
 
 * ----------------------------------------------------------------------------
 * Integrator as load

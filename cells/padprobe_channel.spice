@@ -3,6 +3,32 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
+* Wire loads of the core
+* ----------------------------------------------------------------------------
+
+* Estimated wire loads, also used by the testbenches that rebuild part of the
+* core around the DAC.
+.subckt core_wires vmain vcomp vg t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss
+cwire_vmain  vmain  vss  20f
+cwire_vcomp  vcomp  vss  30f
+cwire_vg     vg     vss  40f
+cwire_t1     t1     vss  15f
+cwire_t2     t2     vss  15f
+cwire_t3     t3     vss  15f
+cwire_t4     t4     vss  15f
+cwire_t5     t5     vss  15f
+cwire_t6     t6     vss  15f
+cwire_t7     t7     vss  15f
+cwire_tb1    tb1    vss  15f
+cwire_tb2    tb2    vss  15f
+cwire_tb3    tb3    vss  15f
+cwire_tb4    tb4    vss  15f
+cwire_tb5    tb5    vss  15f
+cwire_tb6    tb6    vss  15f
+cwire_tb7    tb7    vss  15f
+.ends core_wires
+
+* ----------------------------------------------------------------------------
 * Core with a supply pin a block
 * ----------------------------------------------------------------------------
 
@@ -34,23 +60,8 @@ xcomp   vcomp elem ccode0 ccode1 ccode2 ccode3 ccode4 ccode5
 +       rcode0 rcode1 rcode2 rcode3 vdd_dac vss  compensation_array
 
 * estimated wire loads, quantizer to DAC and DAC to first stage
-cwire_vmain  vmain  vss  20f
-cwire_vcomp  vcomp  vss  30f
-cwire_elem   elem   vss  40f
-cwire_t1     dout1  vss  15f
-cwire_t2     dout2  vss  15f
-cwire_t3     dout3  vss  15f
-cwire_t4     dout4  vss  15f
-cwire_t5     dout5  vss  15f
-cwire_t6     dout6  vss  15f
-cwire_t7     dout7  vss  15f
-cwire_tb1    tb1    vss  15f
-cwire_tb2    tb2    vss  15f
-cwire_tb3    tb3    vss  15f
-cwire_tb4    tb4    vss  15f
-cwire_tb5    tb5    vss  15f
-cwire_tb6    tb6    vss  15f
-cwire_tb7    tb7    vss  15f
+xwires  vmain vcomp elem dout1 dout2 dout3 dout4 dout5 dout6 dout7
++       tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss  core_wires
 .ends padprobe_core
 
 * ----------------------------------------------------------------------------

@@ -39,6 +39,14 @@ def resistance(admittance):
     return (1 / admittance).real
 
 
+def series_capacitance(admittance):
+    """Capacitance of a capacitor in series with a resistor, from the impedance's imaginary part."""
+    admittance = _admittance(admittance)
+    if admittance.imag <= 0:
+        raise MeasureError(f"admittance {admittance} is not that of a capacitor in series with a resistor")
+    return -1 / (2 * math.pi * FREQUENCY * (1 / admittance).imag)
+
+
 def cancellation_product(forward, reverse):
     """The Rc Cc product that the cancellation sees, from both readings of the array.
 
@@ -54,18 +62,6 @@ def cancellation_product(forward, reverse):
     if c_forward <= 0:
         raise MeasureError("the array passes no capacitance from drive to vg")
     return (2 * r_forward * c_forward ** 2 - r_reverse * c_reverse ** 2) / c_forward
-
-
-def bit_steps(zero, alone):
-    """Step of each bit: the figure with that bit alone, less the figure at code 0."""
-    steps = [value - zero for value in alone]
-    if any(step <= 0 for step in steps):
-        raise MeasureError("a bit does not add to the array")
-    return steps
-
-
-def code_value(zero, steps, code):
-    return zero + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
 
 
 # ----------------------------------------------------------------------------

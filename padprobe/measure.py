@@ -77,6 +77,12 @@ def read_columns(path, count):
 # Frequency domain
 # ----------------------------------------------------------------------------
 
+def largest_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = _array(values, "values", minimum=1)
+    return float(values[np.argmax(np.abs(values))])
+
+
 def value_at(x, values, x0):
     x, values = _pair(x, values, "values", complex_ok=True)
     if not x[0] <= x0 <= x[-1]:

@@ -38,14 +38,12 @@ def test_inductive_or_garbled_admittance_fails():
         trim.capacitance(complex(1e-5, float("inf")))
 
 
-def test_bit_that_adds_nothing_fails():
-    with pytest.raises(MeasureError, match="does not add"):
-        trim.bit_steps(10e-15, [70e-15, 10e-15])
+def test_series_capacitance_of_a_pair_and_a_garbled_one():
+    assert trim.series_capacitance(series_admittance(1200.0, 1.75e-12)) == pytest.approx(1.75e-12, rel=1e-9)
+    assert trim.series_capacitance(series_admittance(100.0, 3.0e-12)) == pytest.approx(3.0e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        trim.series_capacitance(complex(1e-5, -3e-5))
 
-
-# ----------------------------------------------------------------------------
-# Rules
-# ----------------------------------------------------------------------------
 
 def v_shaped(least, slope=0.13):
     return [slope * abs(code - least) + 0.01 for code in range(64)]
@@ -174,20 +172,16 @@ def stand_in(tmp_path, units):
 
 def test_deck_trim_two_picofarads(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
-    asked = []
-    rc, c_zero, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 0,
-                                                     lambda code: asked.append(code) or 1.5e-9)
-    assert asked == [32]
+    rc, c_trim, product = channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 0, 1.5e-9)
     # 1.5 ns over 1.93 pF asks 777 Ohm: code 5 (800 Ohm)
     assert rc == 5
-    assert c_zero == pytest.approx(10e-15, rel=1e-3)
     assert c_trim == pytest.approx(1.93e-12, rel=1e-3)
     assert product == pytest.approx(800 * 1.93e-12, rel=5e-3)
 
 
 def test_deck_trim_offset_and_heavy_msb(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 35.2))
-    rc, _, c_trim, _ = channel.trim_codes(tmp_path, header, netlist, 1.8, 29, 3, lambda cc: 1.5e-9)
+    rc, c_trim, _ = channel.trim_codes(tmp_path, header, netlist, 1.8, 29, 3, 1.5e-9)
     # code 29 holds 10 fF + 29 units, so 1.75 pF asks 857 Ohm, code 6, and the offset moves it to 9
     assert c_trim == pytest.approx(10e-15 + 29 * 60e-15, rel=1e-3)
     assert rc == 9
@@ -196,9 +190,9 @@ def test_deck_trim_offset_and_heavy_msb(tmp_path):
 def test_deck_trim_offset_off_the_array_fails(tmp_path):
     header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
     with pytest.raises(MeasureError, match="outside 0 to 15"):
-        channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 20, lambda cc: 1.5e-9)
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 32, 20, 1.5e-9)
     with pytest.raises(MeasureError, match="outside 0 to 63"):
-        channel.trim_codes(tmp_path, header, netlist, 1.8, 64, 0, lambda cc: 1.5e-9)
+        channel.trim_codes(tmp_path, header, netlist, 1.8, 64, 0, 1.5e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -62,13 +62,6 @@ def test_history_outside_the_record_fails():
         dac_settle.history(TIME, np.zeros(TIME.size), [(100e-9, 475e-9)], delay=10e-9)
 
 
-def test_worst_signed_keeps_the_sign_in_both_orders():
-    assert dac_settle.worst_signed([3.0, -5.0]) == -5.0
-    assert dac_settle.worst_signed([-5.0, 3.0]) == -5.0
-    assert dac_settle.worst_signed([2.0, -1.0]) == 2.0
-    with pytest.raises(MeasureError):
-        dac_settle.worst_signed([])
-
 
 # ----------------------------------------------------------------------------
 # Uncancelled charge

@@ -405,3 +405,20 @@ def test_recovery_garbled_input_fails():
         measure.recovery_cycles([3, "x", 4], 0, {3, 4})
     with pytest.raises(MeasureError):
         measure.recovery_cycles([3, 4, 3], 5, {3, 4})
+
+
+@pytest.mark.parametrize("values", [[0.1e-3, -0.4e-3, 0.2e-3], [0.2e-3, -0.4e-3, 0.1e-3], [-0.4e-3, 0.3e-3]])
+def test_largest_signed_keeps_the_sign_in_either_order(values):
+    assert measure.largest_signed(values) == pytest.approx(-0.4e-3)
+
+
+def test_largest_signed_of_a_positive_winner():
+    assert measure.largest_signed([2.0, -1.0]) == 2.0
+    assert measure.largest_signed([-1.0, 2.0]) == 2.0
+
+
+def test_largest_signed_empty_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.largest_signed([])
+    with pytest.raises(MeasureError):
+        measure.largest_signed([1.0, float("nan")])

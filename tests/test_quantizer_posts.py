@@ -48,18 +48,6 @@ def test_thresholds_wrong_levels_or_missing_file_fail(tmp_path):
         comparator_offset.thresholds(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("values", [[0.1e-3, -0.4e-3, 0.2e-3], [0.2e-3, -0.4e-3, 0.1e-3]])
-def test_largest_keeps_sign_in_either_order(values):
-    assert comparator_offset.largest(values) == pytest.approx(-0.4e-3)
-
-
-def test_largest_empty_or_garbled_fails():
-    with pytest.raises(MeasureError):
-        comparator_offset.largest([])
-    with pytest.raises(MeasureError):
-        comparator_offset.largest([1.0, float("nan")])
-
-
 # ----------------------------------------------------------------------------
 # Decision time
 # ----------------------------------------------------------------------------

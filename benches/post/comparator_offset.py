@@ -38,14 +38,6 @@ def offsets(after_high, after_low):
     return (after_high + after_low) / 2, after_low - after_high
 
 
-def largest(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("the values are empty or not finite")
-    return float(values[np.argmax(np.abs(values))])
-
-
 def decision_times(time, clock, outputs, vdd, cycles):
     """Slowest clock-to-output time of each comparator over the toggle cycles.
 
@@ -85,8 +77,8 @@ def main():
 
     print(f"offset_mv = {1e3 * offset[0]:.4f}")
     print(f"offset_n_mv = {1e3 * offset[LEVELS - 1]:.4f}")
-    print(f"hysteresis_mv = {1e3 * largest([hysteresis[k - 1] for k in PFET_LEVELS]):.4f}")
-    print(f"hysteresis_n_mv = {1e3 * largest([hysteresis[k - 1] for k in NFET_LEVELS]):.4f}")
+    print(f"hysteresis_mv = {1e3 * measure.largest_signed([hysteresis[k - 1] for k in PFET_LEVELS]):.4f}")
+    print(f"hysteresis_n_mv = {1e3 * measure.largest_signed([hysteresis[k - 1] for k in NFET_LEVELS]):.4f}")
     print(f"decision_ns = {1e9 * max(decision):.4f}")
     for level in range(1, LEVELS + 1):
         name = NAMES.get(level, f"k{level}")

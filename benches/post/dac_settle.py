@@ -60,12 +60,6 @@ def history(time, values, pairs, delay=PERIOD):
     return worst
 
 
-def worst_signed(values):
-    """The value of largest magnitude, with its sign."""
-    values = measure._array(values, "values", minimum=1)
-    return float(values[np.argmax(np.abs(values))])
-
-
 def uncancelled_charge(time, vmain, feed, start, period=PERIOD, settled=40e-9):
     """Peak and end-of-period charge that the first stage delivers to vg, over the vmain step.
 
@@ -84,13 +78,14 @@ def uncancelled_charge(time, vmain, feed, start, period=PERIOD, settled=40e-9):
     grid = np.union1d(time[(time > start) & (time < start + period)], [start, start + period])
     delivered = -np.interp(grid, time, feed)
     charge = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (delivered[1:] + delivered[:-1]) / 2)))
-    return worst_signed(charge) / step, float(charge[-1]) / step
+    return measure.largest_signed(charge) / step, float(charge[-1]) / step
 
 
 def worst_charge(time, vmain, feed, starts):
     """Peak and end-of-period charge of largest magnitude over the steps at starts."""
     results = [uncancelled_charge(time, vmain, feed, start) for start in starts]
-    return worst_signed([peak for peak, _ in results]), worst_signed([final for _, final in results])
+    peaks, finals = zip(*results)
+    return measure.largest_signed(peaks), measure.largest_signed(finals)
 
 
 def cancellation_ratio(rc_total, cc_total, tau_main):
