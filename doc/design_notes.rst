@@ -448,6 +448,18 @@ The first ``make trim_sweep`` stopped both of its runs at once:
 ``benches/channel.py`` read them as integers. The offsets are now read as
 numbers that must be whole (``code_offset``, with a test).
 
+6.7 Four copies of the core's wire loads
+----------------------------------------
+
+The core's estimated wire loads were typed again in ``dac_settle``,
+``frontend_noise`` and the trim's front-end copy in ``benches/channel.py``.
+The ``dac_settle`` copy held the line for t2 twice, and any change to the
+core would have left the trim's copy behind, which shifts the trimmed Cc
+code. The loads are now one subcircuit, ``core_wires`` in
+``cells/padprobe_channel.spice``, which the core and all three testbench
+copies instantiate. The trim gives the same codes as before at typical (Cc
+33, Rc 3, vmain 0.768 ns).
+
 7. Whole channel at the corners
 ===============================
 
@@ -598,6 +610,16 @@ as does the typical record, so the in-band noise itself is near 38 dB at
 both corners. The largest bin from 8 to 12 MHz is at every corner bin 42, the
 tone's second harmonic, which an Rc that changes with vcomp's level
 (finding 26) can produce.
+
+Neither is mended yet, and both fixes belong in the circuits, not in the
+testbenches. vmain's divider nodes must be held near their level while reset
+is high (a precharge from vmid), or reset held until the divider has
+settled, so the loop starts within range. A longer settling time in the
+benches would only hide the start-up. The Rc bypass pairs must conduct
+alike at every vcomp level, either wider pairs with their node capacitance
+counted by the trim or a lower vcomp range with nfet-only bypasses, which
+means drawing the array again. Driving the trim copy at vdd/3 only picks the
+middle of that spread.
 
 A trim sweep at typical (``make trim_sweep``) puts the Rc rule at its
 optimum: Rc two codes either way gives 32.9 and 32.1 dB against 35.2 dB at
