@@ -152,7 +152,7 @@ vhigh_fe   high_fe   0  {{vdd}}
 ibias_fe   vdd_fe    ibias_fe   dc 5u
 ibias1_fe  vdd_fe    ibias1_fe  dc 20u
 xdac_fe    high_fe high_fe high_fe 0 0 0 0 0 0 0 high_fe high_fe high_fe high_fe
-+          en_fe ibias_fe vmain_fe vcomp_fe vdd_fe 0  string_dac
++          en_fe 0 ibias_fe vmain_fe vcomp_fe vdd_fe 0  string_dac
 xfirst_fe  vmain_fe vg_fe vg_fe v1_fe ibias1_fe en_fe reset_fe vdd_fe 0  first_stage
 xarray_fe  vcomp_fe vg_fe cfe0 cfe1 cfe2 cfe3 cfe4 cfe5 rfe0 rfe1 rfe2 rfe3 vdd_fe 0  compensation_array
 cs_fe      vg_fe     0  {cs}

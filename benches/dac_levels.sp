@@ -26,7 +26,7 @@ vb5 tb5 0 dc {vdd}
 vb6 tb6 0 dc {vdd}
 vb7 tb7 0 dc {vdd}
 
-xdac  t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp
+xdac  t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en 0 ibias vmain vcomp
 +     vdd 0  string_dac
 
 .control

@@ -83,7 +83,7 @@ rb7 bp7 tb7 100
 * DAC and the channel around it
 * ----------------------------------------------------------------------------
 
-xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp
+xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en 0 ibias vmain vcomp
 +       vdd_dac 0  string_dac
 
 * The element, the array and the wire meet at vg. vfeed carries the charge

@@ -42,7 +42,7 @@ vb7 tb7 0 dc {vdd}
 * DAC, first stage, element and compensation
 * ----------------------------------------------------------------------------
 
-xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp
+xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en 0 ibias vmain vcomp
 +       vdd_dac 0  string_dac
 
 xfirst  vmain vg vg v1 ibias1 en reset vdd 0  first_stage

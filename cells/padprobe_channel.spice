@@ -53,7 +53,7 @@ xquant  v2 clk en dout1 dout2 dout3 dout4 dout5 dout6 dout7
 
 * feedback DAC, both taps
 xdac    dout1 dout2 dout3 dout4 dout5 dout6 dout7 tb1 tb2 tb3 tb4 tb5 tb6 tb7
-+       en ibias3 vmain vcomp vdd_dac vss  string_dac
++       en reset ibias3 vmain vcomp vdd_dac vss  string_dac
 
 * capacitance compensation into the virtual ground
 xcomp   vcomp elem ccode0 ccode1 ccode2 ccode3 ccode4 ccode5

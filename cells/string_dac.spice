@@ -2,8 +2,8 @@
 * string_dac.spice  Feedback DAC string, tap switches, vcomp buffer, vmain filter
 * ----------------------------------------------------------------------------
 
-.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias
-+ vmain vcomp vdd vss
+.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en reset
++ ibias vmain vcomp vdd vss
 
 * ----------------------------------------------------------------------------
 * String
@@ -156,6 +156,13 @@ XRd3f      d3e    dbot   vss    sky130_fd_pr__res_high_po_0p35 l=71.6
 XMdivp     dtop   enb    vdd    vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ off with en low
 XMdivn     dbot   en     vss    vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XCd        vcomp  vd     sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6    $ 2.13 pF
+* The divider floats while en is low and would take about 2 us to settle
+* through its 67 kOhm. While reset is high, vd is held at the string's middle
+* tap, vdd/2, which is vmain's mean level between the idle codes 3 and 4.
+XMpren     vd     reset  s18    vss   sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ small against the tap's 18 kOhm
+XMprep     vd     resetb s18    vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58  
+XMrstp     resetb reset  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
+XMrstn     resetb reset  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_2p85 l=4.92    $ 0.70 kOhm, tau_main 0.77 ns at typical
 XCf        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2.0 pF, swamps OTA1's 0.1 to 0.3 pF
 

@@ -204,7 +204,7 @@ def test_deck_trim_offset_off_the_array_fails(tmp_path):
 # 2 pF, with 0.1 pF of first stage and the deck's 20 fF of wire:
 # tau = 1.5 kOhm x 2.12 pF = 3.18 ns.
 DAC_STAND_IN = """
-.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en ibias vmain vcomp vdd vss
+.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en reset ibias vmain vcomp vdd vss
 rsel   selc   vss   1k
 ebuf   vcomp  vss   selc vss 1
 rtop   vcomp  vd    2k
