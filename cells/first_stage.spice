@@ -29,6 +29,13 @@ XCf      vg     v1            sky130_fd_pr__cap_mim_m3_1      w=6.93 l=6.93
 * range at slow_cold
 XMreset  v1     reset  vg     vss    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* reset also ties vg to vmain. OTA1's output branch alone slews vg's 4 pF at
+* about 1 V/us, which left vg 0.3 V under vmain at reset release at slow_cold.
+XMtien   vg     reset  vmain  vss    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtiep   vg     resetb vmain  vdd    sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinvp   resetb reset  vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMinvn   resetb reset  vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
