@@ -37,7 +37,7 @@ vinject inject 0      dc 0 ac 1
 vshift  v2     hold   50m
 lhold   hold   v1     1k
 
-xquant  v2 clk en t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd 0 flash_quantizer
+xquant  v2 clk en 0 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd 0 flash_quantizer
 
 * ----------------------------------------------------------------------------
 * OTA2 alone for its open-loop DC gain

@@ -47,7 +47,7 @@ lhold   hold    v1     1k
 * Quantizer and its load
 * ----------------------------------------------------------------------------
 
-xquant  v2 clk en t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd_q 0 flash_quantizer
+xquant  v2 clk en 0 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd_q 0 flash_quantizer
 
 * DAC switch gates and wire
 ct1     t1      0      65f

@@ -56,7 +56,7 @@ bv2     v2      0      v = {vdd*5/18}*(1 - v(win1) - v(win2) - v(win3) - v(win4)
 * Quantizer and its load
 * ----------------------------------------------------------------------------
 
-xquant  v2 clk en t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd 0 flash_quantizer
+xquant  v2 clk en 0 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd 0 flash_quantizer
 
 ct1     t1      0      65f
 ct2     t2      0      65f

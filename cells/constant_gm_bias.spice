@@ -64,16 +64,24 @@ XMinv1p      early   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=
 XMbufn       rise    early   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMbufp       rise    early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 
-* Ready is held about 0.5 us past the core. OTA1's tail gates (about 2 pF
-* behind its 20 uA diode) need 100 ns, and the DAC precharges vmain through
-* the string's middle tap (about 110 ns a time constant at slow_cold).
+* Ready is held about 0.4 us past the core. OTA1's tail gates (about 2 pF
+* behind its 20 uA diode) need 100 ns, and the DAC's and the ladder's
+* precharge strings, the vcomp buffer's class-AB bias and vg need the rest.
 * The delay capacitor holds the not-ready level when it is empty, so a
 * supply ramp starts with reset asserted, and en low empties it at once.
 XRdelay      rise    late    vss  sky130_fd_pr__res_high_po_0p35 l=394                                                     $ 400 kOhm
 XCdelay      late    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF
 XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMinv2n      reset   late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
-XMinv2p      reset   late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv2n      slow    late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
+XMinv2p      slow    late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+
+* Two inverters square reset up. Every block opens its reset switches on it,
+* and the DAC and the ladder open two legs of a precharge string each, which
+* must open within a gate delay of each other.
+XMinv4n      sharp   slow    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv4p      sharp   slow    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMinv5n      reset   sharp   vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMinv5p      reset   sharp   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XMinv3n      ready   reset   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMinv3p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 

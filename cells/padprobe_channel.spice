@@ -48,7 +48,7 @@ xfirst  vmain elem elem v1 ibias1 en reset vdd_first vss  first_stage
 xinteg  v1 v2 vmid ibias2 reset en vdd_integ vss  integrator
 
 * quantizer, thermometer code straight to the DAC
-xquant  v2 clk en dout1 dout2 dout3 dout4 dout5 dout6 dout7
+xquant  v2 clk en reset dout1 dout2 dout3 dout4 dout5 dout6 dout7
 +       tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd_quant vss  flash_quantizer
 
 * feedback DAC, both taps

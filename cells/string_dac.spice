@@ -129,6 +129,12 @@ XMup       vcomp  y      vdd    vdd   sky130_fd_pr__pfet_01v8      w=20    l=0.2
 XCab       x      y      sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ 0.51 pF, ten times the pull-up gate
 XRab       y      bq     vss    sky130_fd_pr__res_high_po_0p35 l=430    $ 400 kOhm
 
+* Rab Cab would take about 1 us to set the pull-up's rest current after en,
+* and vcomp stood 25 to 50 mV under its level at reset release. Rab is
+* shorted while reset is high.
+XMabn      y      reset  bq     vss   sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
+XMabp      y      resetb bq     vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
+
 * ----------------------------------------------------------------------------
 * vmain from vcomp
 * ----------------------------------------------------------------------------
@@ -161,9 +167,8 @@ XCd        vcomp  vd     sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6    $ 2.13 pF
 * through its 67 kOhm. While reset is high a copy of it at a tenth of the
 * resistance sets vd's level for whatever code vcomp holds. Its switches
 * sit at the rails and at vcomp, and at 0.3 kOhm or less they move the
-* ratio by under 2 %. reset falls over about 100 ns, so it is squared up by
-* two inverters to open every leg within a gate delay. A leg that stays on
-* alone for 10 ns pulls vd by tens of millivolts.
+* ratio by under 2 %. Every leg must open within a gate delay of the others,
+* because a leg that stays on alone for 10 ns pulls vd by tens of millivolts.
 XRq1a      q1     q1a    vss    sky130_fd_pr__res_high_po_0p35 l=7.16    $ 6.7 kOhm unit
 XRq1b      q1a    vd     vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq2a      q2     q2a    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
@@ -175,14 +180,12 @@ XRq3c      q3b    q3c    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3d      q3c    q3d    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3e      q3d    q3e    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3f      q3e    q3     vss    sky130_fd_pr__res_high_po_0p35 l=7.16
-XMq1n      vcomp  resetl q1     vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
+XMq1n      vcomp  reset  q1     vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMq1p      vcomp  resetb q1     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMq2       q2     resetb vdd    vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XMq3       q3     resetl vss    vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
+XMq3       q3     reset  vss    vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMrstp     resetb reset  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 XMrstn     resetb reset  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
-XMrslp     resetl resetb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
-XMrsln     resetl resetb vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 
 XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_2p85 l=4.92    $ 0.70 kOhm, tau_main 0.77 ns at typical
 XCf        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2.0 pF, swamps OTA1's 0.1 to 0.3 pF

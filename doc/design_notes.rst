@@ -626,3 +626,54 @@ optimum: Rc two codes either way gives 32.9 and 32.1 dB against 35.2 dB at
 the trimmed code 3. Cc one code either way gives 37.6 and 38.4 dB, both above
 the trimmed code's 35.2 dB. Single 512-cycle figures scatter by a few dB, so
 this shows no clear Cc optimum. It is not a case for moving the rule.
+
+7.5 Start-up from en
+--------------------
+
+The slow_cold records of section 7.4 began inside the channel's start-up.
+A bench of the bias, the DAC, the first stage, the array and the
+reference string (``reset_release``, idle codes 3 and 4 toggling from en)
+and a short channel run to 0.7 us at slow_cold (scratch, schematic blocks
+with the extracted array) showed four nodes still far from their levels
+when reset fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - At reset release, before the fixes
+     - Cause
+   * - vmid and the thresholds
+     - vmid 1.16 V against 0.81 V at slow_cold, so v2 sat at the rail and
+       the DAC at code 7 through reset
+     - with en low the reference string floats at vdd, and its 21 pF of
+       taps discharge through 120 kOhm with a time constant of about 0.65 us
+   * - vmain
+     - 70 to 80 mV off its level (bias and DAC, typical and slow_cold)
+     - the divider floats while en is low and settles through 67 kOhm
+       into about 4.3 pF
+   * - vg
+     - 0.3 to 0.5 V under vmain
+     - OTA1's output branch slews vg's 4 pF at about 1 V/us
+   * - vcomp
+     - 25 to 50 mV under its level
+     - Rab Cab (0.2 us) sets the pull-up's rest current after en
+
+While reset is high, four precharges now act. A string of the reference
+string's ratios at 0.4 times its resistance drives every tap, a copy of
+vmain's divider at a tenth of its resistance sets vd for whatever code
+vcomp holds (vmain = vcomp/2 + vdd/3 at every code), vg is tied to vmain,
+and Rab is shorted. Every precharge string is a copy of the ratios it
+stands in for, so the two agree at release and its switches carry no
+current then. ``ready`` is held about 0.4 us past the bias (400 kOhm,
+1.8 pF), and two inverters square ``reset`` up.
+
+Three attempts on the way failed. Holding vd at the DAC string's middle
+tap (vdd/2) is right only for the mean of codes 3 and 4: a held vd is off
+by half of vcomp's distance from that level, up to 3.5 steps if the
+quantizer holds an end code through reset, and toggling codes pumped the
+string's middle by up to 14 mV at fast_hot. The divider copy's legs opened
+on the raw reset, which fell over about 100 ns, so one leg conducted alone
+for tens of nanoseconds and moved vd by up to 44 mV at slow_cold. The
+first reference copy at a fifth of the resistance had 10 and 20 um end
+switches, whose resistance moved ref7 by 3.3 mV.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# dac_startup.py  vmain's error at reset release
+# reset_release.py  vmain and reference errors at reset release
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,14 +9,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from padprobe import measure  # noqa: E402
 
-# bench timing, as in dac_startup.sp
+# bench timing, as in reset_release.sp
 PERIOD = 1 / 120e6
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        time, vmain, vcomp, ready, supply = measure.read_columns(folder / "dac_startup.txt", 5)
+        time, vmain, vcomp, ready, supply, vmid, ref1, ref7 = measure.read_columns(folder / "reset_release.txt", 8)
         vdd = float(supply[-1])
         release = measure.first_crossing(time, ready, vdd / 2)
 
@@ -27,13 +27,20 @@ def main():
         end = time[-1] - 8 * PERIOD, time[-1]
         divider_error = measure.mean_over(time, offset, *start) - measure.mean_over(time, offset, *end)
         vcomp_error = measure.mean_over(time, vcomp, *start) - measure.mean_over(time, vcomp, *end)
+
+        # the worst of the ladder's ends and middle
+        reference_error = measure.largest_signed([
+            measure.mean_over(time, level, *start) - measure.mean_over(time, level, *end)
+            for level in (ref1, vmid, ref7)
+        ])
     except measure.MeasureError as error:
-        print(f"dac_startup: {error}", file=sys.stderr)
+        print(f"reset_release: {error}", file=sys.stderr)
         return 1
 
     print(f"release_us = {release * 1e6:.4f}")
     print(f"divider_error_mv = {divider_error * 1e3:.4f}")
     print(f"vcomp_error_mv = {vcomp_error * 1e3:.4f}")
+    print(f"reference_error_mv = {reference_error * 1e3:.4f}")
     return 0
 
 

@@ -1,6 +1,6 @@
-* dac_startup  vmain at reset release after en rises
+* reset_release  vmain and the quantizer's references at reset release
 * ----------------------------------------------------------------------------
-* dac_startup.sp  vmain at reset release after en rises
+* reset_release.sp  vmain and the quantizer's references at reset release
 * ----------------------------------------------------------------------------
 
 .include cells/first_stage.spice
@@ -71,11 +71,21 @@ vr1 r1 0 dc {vdd}
 vr2 r2 0 dc {vdd}
 vr3 r3 0 dc 0
 
+* the quantizer's reference string, loaded by the comparators' reference gates
+xladder en reset ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd 0  reference_ladder
+cref1 ref1 0 5f
+cref2 ref2 0 5f
+cref3 ref3 0 5f
+cref4 ref4 0 5f
+cref5 ref5 0 5f
+cref6 ref6 0 5f
+cref7 ref7 0 5f
+
 xwires  vmain vcomp vg t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 0  core_wires
 
 .control
 set num_threads=1
 tran 1n 4u 0 1n
-wrdata dac_startup.txt v(vmain) v(vcomp) v(ready) v(vdd)
+wrdata reset_release.txt v(vmain) v(vcomp) v(ready) v(vdd) v(vmid) v(ref1) v(ref7)
 .endc
 .end
