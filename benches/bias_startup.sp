@@ -17,7 +17,7 @@ renable enable en 100
 * Bias and consumer loads
 * ----------------------------------------------------------------------------
 
-xbias en ready reset out1 out2 out3 vdd 0 constant_gm_bias
+xbias en ready reset precharge out1 out2 out3 vdd 0 constant_gm_bias
 
 * consumers terminate each output in a diode nfet
 vsense1 out1 load1 0

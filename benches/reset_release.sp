@@ -16,11 +16,12 @@
 * Supplies, bias and enable
 * ----------------------------------------------------------------------------
 
-* Everything starts from en low, as in the channel. en rises at 100 ns.
+* Everything starts from en low, as in the channel. en rises at 100 ns, and
+* the supply current before it is the power-down current of these blocks.
 vsupply  vdd      0       dc {vdd}
 ven      en_src   0       pwl(0 0 100n 0 {100n+rise} {vdd})
 ren      en_src   en      1k
-xbias    en ready reset ibias1 ibias2 ibias3 vdd 0  constant_gm_bias
+xbias    en ready reset precharge ibias1 ibias2 ibias3 vdd 0  constant_gm_bias
 
 * the integrator's bias input, a diode as in its OTA
 xload2   ibias2 ibias2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,7 +53,7 @@ rb4 tb4p tb4 100
 * DAC and the front end around it
 * ----------------------------------------------------------------------------
 
-xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en reset ibias3 vmain vcomp
+xdac    t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en precharge ibias3 vmain vcomp
 +       vdd 0  string_dac
 xfirst  vmain vg vg v1 ibias1 en reset vdd 0  first_stage
 xelem   vg 0 echo  bvd_element cs={cs_elem} cm={cm_elem}
@@ -72,7 +73,7 @@ vr2 r2 0 dc {vdd}
 vr3 r3 0 dc 0
 
 * the quantizer's reference string, loaded by the comparators' reference gates
-xladder en reset ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd 0  reference_ladder
+xladder en precharge ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd 0  reference_ladder
 cref1 ref1 0 5f
 cref2 ref2 0 5f
 cref3 ref3 0 5f
@@ -86,6 +87,7 @@ xwires  vmain vcomp vg t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 0  core_
 .control
 set num_threads=1
 tran 1n 4u 0 1n
-wrdata reset_release.txt v(vmain) v(vcomp) v(ready) v(vdd) v(vmid) v(ref1) v(ref7)
+let supply_current = -i(vsupply)
+wrdata reset_release.txt v(vmain) v(vcomp) v(ready) v(vdd) v(vmid) v(ref1) v(ref7) supply_current
 .endc
 .end

@@ -2,7 +2,7 @@
 * constant_gm_bias.spice  Constant-gm bias with start-up and ready flag
 * ----------------------------------------------------------------------------
 
-.subckt constant_gm_bias en ready reset ibias1 ibias2 ibias3 vdd vss
+.subckt constant_gm_bias en ready reset precharge ibias1 ibias2 ibias3 vdd vss
 
 * ----------------------------------------------------------------------------
 * Core
@@ -71,18 +71,39 @@ XMbufp       rise    early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=
 * supply ramp starts with reset asserted, and en low empties it at once.
 XRdelay      rise    late    vss  sky130_fd_pr__res_high_po_0p35 l=394                                                     $ 400 kOhm
 XCdelay      late    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF
-XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58 $ empties 1.8 pF within a few ns of en low
 XMinv2n      slow    late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
 XMinv2p      slow    late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
-* Two inverters square reset up. Every block opens its reset switches on it,
-* and the DAC and the ladder open two legs of a precharge string each, which
-* must open within a gate delay of each other.
+* Two inverters square reset up, so every block opens its reset switches
+* within a gate delay of the others.
 XMinv4n      sharp   slow    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMinv4p      sharp   slow    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 XMinv5n      reset   sharp   vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMinv5p      reset   sharp   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XMinv3n      ready   reset   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMinv3p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+
+* ----------------------------------------------------------------------------
+* Precharge
+* ----------------------------------------------------------------------------
+
+* precharge holds the DAC's and the ladder's precharge strings about 120 ns
+* past reset, so they set vd and the taps again after vg's tie to vmain has
+* opened and stopped carrying current. It is low while en is low, so the
+* strings draw nothing in power-down.
+XRdelay2     sharp   late2   vss  sky130_fd_pr__res_high_po_0p35 l=197                                                     $ 200 kOhm
+XCdelay2     late2   vss     sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                       $ 0.9 pF
+XMempty2     late2   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMinv6n      slow2   late2   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
+XMinv6p      slow2   late2   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv7n      done    slow2   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMinv7p      done    slow2   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+
+* precharge = not (done or en_b)
+XMnor1p      norp    done    vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMnor2p      precharge en_b  norp    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMnor1n      precharge done  vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMnor2n      precharge en_b  vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 .ends constant_gm_bias

@@ -2,14 +2,14 @@
 * flash_quantizer.spice  3-bit flash quantizer with its ladder and clock
 * ----------------------------------------------------------------------------
 
-.subckt flash_quantizer v2 clk en reset t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7
+.subckt flash_quantizer v2 clk en precharge t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7
 + vmid vdd vss
 
 * ----------------------------------------------------------------------------
 * Thresholds
 * ----------------------------------------------------------------------------
 
-xladder en reset ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd vss reference_ladder
+xladder en precharge ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd vss reference_ladder
 
 * ----------------------------------------------------------------------------
 * Clock buffer

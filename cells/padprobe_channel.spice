@@ -39,7 +39,7 @@ cwire_tb7    tb7    vss  15f
 + dout1 dout2 dout3 dout4 dout5 dout6 dout7
 
 * bias and enable sequence
-xbias   en ready reset ibias1 ibias2 ibias3 vdd_bias vss  constant_gm_bias
+xbias   en ready reset precharge ibias1 ibias2 ibias3 vdd_bias vss  constant_gm_bias
 
 * first stage, element on its virtual ground
 xfirst  vmain elem elem v1 ibias1 en reset vdd_first vss  first_stage
@@ -48,12 +48,12 @@ xfirst  vmain elem elem v1 ibias1 en reset vdd_first vss  first_stage
 xinteg  v1 v2 vmid ibias2 reset en vdd_integ vss  integrator
 
 * quantizer, thermometer code straight to the DAC
-xquant  v2 clk en reset dout1 dout2 dout3 dout4 dout5 dout6 dout7
+xquant  v2 clk en precharge dout1 dout2 dout3 dout4 dout5 dout6 dout7
 +       tb1 tb2 tb3 tb4 tb5 tb6 tb7 vmid vdd_quant vss  flash_quantizer
 
 * feedback DAC, both taps
 xdac    dout1 dout2 dout3 dout4 dout5 dout6 dout7 tb1 tb2 tb3 tb4 tb5 tb6 tb7
-+       en reset ibias3 vmain vcomp vdd_dac vss  string_dac
++       en precharge ibias3 vmain vcomp vdd_dac vss  string_dac
 
 * capacitance compensation into the virtual ground
 xcomp   vcomp elem ccode0 ccode1 ccode2 ccode3 ccode4 ccode5

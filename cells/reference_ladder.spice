@@ -2,7 +2,7 @@
 * reference_ladder.spice  Quantizer thresholds and vmid from a res_high_po string
 * ----------------------------------------------------------------------------
 
-.subckt reference_ladder en reset ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd vss
+.subckt reference_ladder en precharge ref1 ref2 ref3 ref4 ref5 ref6 ref7 vmid vdd vss
 
 * ----------------------------------------------------------------------------
 * String
@@ -57,45 +57,45 @@ xd7    ref7   vss    sky130_fd_pr__cap_mim_m3_1 w=38   l=38
 
 * With en low the string floats at vdd, and its 21 pF of taps would take about
 * 3 us to come down through 120 kOhm; vmid was still 0.35 V high at reset
-* release at slow_cold. While reset is high a string of the same ratios at
-* 0.4 times the resistance (37 uA, reset only) drives every tap, so both strings
+* release at slow_cold. While precharge is high a string of the same ratios at
+* a tenth of the resistance (150 uA, precharge only) drives every tap, so both strings
 * agree at release and the switches carry no current then.
-xf1   ffoot  f1     vss  sky130_fd_pr__res_high_po_1p41 l=9.2    $ 2.67 kOhm unit
-xf2   f1     f2     vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf3   f2     f3     vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf4   f3     f4     vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf5   f4     f5     vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf6   f5     fr1    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf7   fr1    fr2    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf8   fr2    fr3    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf9   fr3    fr4    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf10  fr4    fr5    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf11  fr5    fr6    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf12  fr6    fr7    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf13  fr7    f13    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf14  f13    f14    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf15  f14    f15    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf16  f15    f16    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf17  f16    f17    vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xf18  f17    ftop   vss  sky130_fd_pr__res_high_po_1p41 l=9.2
-xfn    ffoot  reset  vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ under 0.05 % of the string
-xfp    ftop   resetb vdd    vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xs1n   ref1   reset  fr1    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1p   ref1   resetb fr1    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n   ref2   reset  fr2    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p   ref2   resetb fr2    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3n   ref3   reset  fr3    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p   ref3   resetb fr3    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4n   ref4   reset  fr4    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4p   ref4   resetb fr4    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5n   ref5   reset  fr5    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5p   ref5   resetb fr5    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6n   ref6   reset  fr6    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6p   ref6   resetb fr6    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs7n   ref7   reset  fr7    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs7p   ref7   resetb fr7    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbp   resetb reset  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrbn   resetb reset  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf1   ffoot  f1     vss  sky130_fd_pr__res_high_po_1p41 l=2.3    $ 0.67 kOhm unit
+xf2   f1     f2     vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf3   f2     f3     vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf4   f3     f4     vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf5   f4     f5     vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf6   f5     fr1    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf7   fr1    fr2    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf8   fr2    fr3    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf9   fr3    fr4    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf10  fr4    fr5    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf11  fr5    fr6    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf12  fr6    fr7    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf13  fr7    f13    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf14  f13    f14    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf15  f14    f15    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf16  f15    f16    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf17  f16    f17    vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xf18  f17    ftop   vss  sky130_fd_pr__res_high_po_1p41 l=2.3
+xfn    ffoot  precharge  vss    vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ about 0.2 % of the string
+xfp    ftop   prechargeb vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xs1n   ref1   precharge  fr1    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p   ref1   prechargeb fr1    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2n   ref2   precharge  fr2    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p   ref2   prechargeb fr2    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3n   ref3   precharge  fr3    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3p   ref3   prechargeb fr3    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4n   ref4   precharge  fr4    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p   ref4   prechargeb fr4    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5n   ref5   precharge  fr5    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5p   ref5   prechargeb fr5    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6n   ref6   precharge  fr6    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6p   ref6   prechargeb fr6    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7n   ref7   precharge  fr7    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7p   ref7   prechargeb fr7    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbp   prechargeb precharge  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrbn   prechargeb precharge  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * vmid

@@ -2,7 +2,7 @@
 * string_dac.spice  Feedback DAC string, tap switches, vcomp buffer, vmain filter
 * ----------------------------------------------------------------------------
 
-.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en reset
+.subckt string_dac t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 en precharge
 + ibias vmain vcomp vdd vss
 
 * ----------------------------------------------------------------------------
@@ -131,9 +131,9 @@ XRab       y      bq     vss    sky130_fd_pr__res_high_po_0p35 l=430    $ 400 kO
 
 * Rab Cab would take about 1 us to set the pull-up's rest current after en,
 * and vcomp stood 25 to 50 mV under its level at reset release. Rab is
-* shorted while reset is high.
-XMabn      y      reset  bq     vss   sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-XMabp      y      resetb bq     vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
+* shorted while precharge is high.
+XMabn      y      precharge  bq     vss   sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
+XMabp      y      prechargeb bq     vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
 
 * ----------------------------------------------------------------------------
 * vmain from vcomp
@@ -164,7 +164,7 @@ XMdivn     dbot   en     vss    vss   sky130_fd_pr__nfet_01v8      w=4     l=0.1
 XCd        vcomp  vd     sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6    $ 2.13 pF
 
 * The divider floats while en is low and would take about 2 us to settle
-* through its 67 kOhm. While reset is high a copy of it at a tenth of the
+* through its 67 kOhm. While precharge is high a copy of it at a tenth of the
 * resistance sets vd's level for whatever code vcomp holds. Its switches
 * sit at the rails and at vcomp, and at 0.3 kOhm or less they move the
 * ratio by under 2 %. Every leg must open within a gate delay of the others,
@@ -180,12 +180,14 @@ XRq3c      q3b    q3c    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3d      q3c    q3d    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3e      q3d    q3e    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3f      q3e    q3     vss    sky130_fd_pr__res_high_po_0p35 l=7.16
-XMq1n      vcomp  reset  q1     vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
-XMq1p      vcomp  resetb q1     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
-XMq2       q2     resetb vdd    vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XMq3       q3     reset  vss    vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
-XMrstp     resetb reset  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
-XMrstn     resetb reset  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+XMq1n      vcomp  precharge  q1     vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
+XMq1p      vcomp  prechargeb q1     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
+XMq2a      q2s    prechargeb vdd    vdd   sky130_fd_pr__pfet_01v8      w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ stacked pairs leak a tenth as much into vd
+XMq2b      q2     prechargeb q2s    vdd   sky130_fd_pr__pfet_01v8      w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58 
+XMq3a      q3     precharge  q3s    vss   sky130_fd_pr__nfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 
+XMq3b      q3s    precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 
+XMrstp     prechargeb precharge  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
+XMrstn     prechargeb precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 
 XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_2p85 l=4.92    $ 0.70 kOhm, tau_main 0.77 ns at typical
 XCf        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2.0 pF, swamps OTA1's 0.1 to 0.3 pF

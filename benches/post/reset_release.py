@@ -16,9 +16,12 @@ PERIOD = 1 / 120e6
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        time, vmain, vcomp, ready, supply, vmid, ref1, ref7 = measure.read_columns(folder / "reset_release.txt", 8)
+        time, vmain, vcomp, ready, supply, vmid, ref1, ref7, current = measure.read_columns(folder / "reset_release.txt", 9)
         vdd = float(supply[-1])
         release = measure.first_crossing(time, ready, vdd / 2)
+
+        # en is low until 100 ns
+        off_current = measure.mean_over(time, current, 20e-9, 90e-9)
 
         # vmain is vcomp / 2 + vdd / 3 at every code once the divider has
         # settled; means over whole code pairs, so the 3-4 toggle drops out
@@ -41,6 +44,7 @@ def main():
     print(f"divider_error_mv = {divider_error * 1e3:.4f}")
     print(f"vcomp_error_mv = {vcomp_error * 1e3:.4f}")
     print(f"reference_error_mv = {reference_error * 1e3:.4f}")
+    print(f"off_current_ua = {off_current * 1e6:.4f}")
     return 0
 
 
