@@ -635,7 +635,7 @@ A bench of the bias, the DAC, the first stage, the array and the
 reference string (``reset_release``, idle codes 3 and 4 toggling from en)
 and a short channel run to 0.7 us at slow_cold (scratch, schematic blocks
 with the extracted array) showed four nodes still far from their levels
-when reset fell.
+when reset fell, as the following table lists.
 
 .. list-table::
    :header-rows: 1
@@ -659,21 +659,95 @@ when reset fell.
      - 25 to 50 mV under its level
      - Rab Cab (0.2 us) sets the pull-up's rest current after en
 
-While reset is high, four precharges now act. A string of the reference
-string's ratios at 0.4 times its resistance drives every tap, a copy of
-vmain's divider at a tenth of its resistance sets vd for whatever code
-vcomp holds (vmain = vcomp/2 + vdd/3 at every code), vg is tied to vmain,
-and Rab is shorted. Every precharge string is a copy of the ratios it
-stands in for, so the two agree at release and its switches carry no
-current then. ``ready`` is held about 0.4 us past the bias (400 kOhm,
-1.8 pF), and two inverters square ``reset`` up.
+The bias block now gives two signals. ``reset`` is held about 0.4 us past
+the bias (400 kOhm, 1.8 pF) and squared up by two inverters. While it is
+high, vg is tied to vmain besides the first stage's and the integrator's
+reset switches. ``precharge`` follows about 120 ns later and is low while
+en is low. While it is high, a string of the reference string's ratios at
+a tenth of its resistance drives every tap, a copy of vmain's divider at a
+tenth of its resistance sets vd for whatever code vcomp holds (vmain =
+vcomp/2 + vdd/3 at every code), and Rab is shorted. Each precharge string
+is a copy of the ratios it stands in for, so the two agree when it opens.
+The precharge outlasts reset, because vg's tie carries OTA1's current and
+the element's ringing into vmain's source while reset is high, and the
+divider copy must set vd again after the tie has opened.
 
-Three attempts on the way failed. Holding vd at the DAC string's middle
-tap (vdd/2) is right only for the mean of codes 3 and 4: a held vd is off
-by half of vcomp's distance from that level, up to 3.5 steps if the
-quantizer holds an end code through reset, and toggling codes pumped the
-string's middle by up to 14 mV at fast_hot. The divider copy's legs opened
-on the raw reset, which fell over about 100 ns, so one leg conducted alone
-for tens of nanoseconds and moved vd by up to 44 mV at slow_cold. The
-first reference copy at a fifth of the resistance had 10 and 20 um end
-switches, whose resistance moved ref7 by 3.3 mV.
+``reset_release`` gives the figures in the following table (schematic,
+the array extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release (us)
+     - vmain - vcomp/2 (mV)
+     - Worst reference (mV)
+     - vcomp (mV)
+     - Current, en low (uA)
+   * - slow_cold
+     - 0.638
+     - 1.9
+     - 1.1
+     - 1.3
+     - 0.001
+   * - typical
+     - 0.514
+     - 5.7
+     - -1.4
+     - 1.4
+     - 0.005
+   * - fast_hot
+     - 0.431
+     - 5.0
+     - -2.5
+     - 1.9
+     - 0.65
+
+Five attempts on the way failed, and each is kept here with its cause.
+Holding vd at the DAC string's middle tap (vdd/2) is right only for the
+mean of codes 3 and 4. A held vd is off by half of vcomp's distance from
+that level, up to 3.5 steps if the quantizer holds an end code through
+reset, and toggling codes pumped the string's middle by up to 14 mV at
+fast_hot. The divider copy's legs first opened on the raw reset, which fell
+over about 100 ns, so one leg conducted alone for tens of nanoseconds and
+moved vd by up to 44 mV at slow_cold. The first reference copies, at a
+fifth and at 0.4 times the resistance, either moved ref7 by 3.3 mV through
+their end switches or had not settled when reset fell (14 mV at typical).
+With the precharges released on reset itself, vg's tie left vmain 11 to
+12 mV off at typical and fast_hot. The first precharge strings were also
+gated by reset alone, which is high while en is low, so they drew 75 to
+92 uA in power-down.
+
+The channel figures of the following table come from ``channel_water``
+and ``channel_tone`` (512 cycles after 240, schematic blocks with the
+extracted array, the trim codes of each run unchanged at 33 and 3, 28 and 4,
+37 and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - slow_cold (dB)
+     - typical (dB)
+     - fast_hot (dB)
+     - typical, Cs 3.0 pF (dB)
+   * - section 7.4 (commit af954f2)
+     - 16.2
+     - 35.2
+     - 41.4
+     - 34.4
+   * - vmain, vg and vcomp set in reset (commit 4e1c163)
+     - 33.3
+     - 37.9
+     - 41.1
+     - 36.4
+   * - and the reference precharge (commit 5ff2c58)
+     - 37.9
+     - 39.6
+     - 44.9
+     - 41.7
+
+The ready delay was also tried shorter with the vmain precharge of commit
+4e1c163 at slow_cold: 200 kOhm with 0.9 pF gave 16.2 dB and 400 kOhm with
+0.9 pF gave 25.3 dB, against 33.3 dB at 400 kOhm with 1.8 pF, because the
+reference string was still settling.

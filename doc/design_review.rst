@@ -235,10 +235,10 @@ that covers it. Findings whose fix is not in the channel yet stand in
        ``ready``, so the loop started railed. The filter is shorted while
        reset is high, OTA1's bias diode takes 20 uA, and ``ready`` is
        delayed by about 100 ns (design notes, section 7.1).
-     - Row ``tone_corners`` (``channel_tone``, every corner). With the
-       landed blocks slow_cold converts once settled, but vmain's own
-       start-up (finding 31) keeps the loop overloaded until about 2.1 us
-       after en, inside the record; listed.
+     - Row ``tone_corners`` (``channel_tone``, every corner). The
+       remaining start-up overload came from the reference string, vmain,
+       vg and vcomp still settling at reset release (finding 31, design
+       notes, section 7.5).
    * - 22
      - high
      - Rc Cc 10 to 20 % short of twice a 2.45 ns vmain time constant costs
@@ -354,7 +354,69 @@ array's readings. The findings are listed in the following table.
        floats. At en, vmain settles through 67 kOhm into about 4.3 pF
        (about 290 ns), and at reset release (220 ns at slow_cold) it is
        90 to 450 mV off, depending on where it floated.
-     - Not fixed. The loop starts overloaded and recovers once vmain is
-       within range.
-     - ``make startup`` and ``make overload``; listed in
-       ``signoff/pending`` (``vmain_startup``).
+     - A copy of the divider at a tenth of its resistance sets vd while
+       the channel is not ready, and the reference string, vg and the
+       vcomp buffer are set with it (design notes, section 7.5). At reset
+       release vmain - vcomp/2 is within 1.9 to 5.7 mV of its settled
+       value.
+     - Row ``dac_start_error`` (``reset_release``, every corner), rows
+       ``tone_corners`` and ``tone_typical``.
+
+4. Review of the start-up precharges
+====================================
+
+The precharges of design notes section 7.5 were reviewed, in the state
+with a single reset signal, by working cases through ``reset_release``,
+``bias_startup`` and scratch decks of the bias block and the DAC at the
+locked corners: en low, short en-low pulses, OTA1's input offset with vg
+tied to vmain, the element's ringing through reset and the off switches'
+leakage in normal operation. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 32
+     - high
+     - ``reset_release`` gave 11.9 and 10.9 mV of divider error at typical
+       and fast_hot against 10 mV. While reset is high, vg's tie to vmain
+       carries the element's ringing and OTA1's current into vmain's
+       source (about 6.8 kOhm through the divider copy). With the tie held
+       off the error fell to 4.5 mV.
+     - ``precharge`` holds the divider copy, the reference copy and the
+       Rab short about 120 ns past reset, after the tie has opened. The
+       error is now 1.9 to 5.7 mV.
+     - Row ``dac_start_error`` (``reset_release``, every corner). A
+       release moved across one element period is not run.
+   * - 33
+     - medium
+     - With en low reset is high, so the precharge strings drew 75 uA at
+       typical and 92 uA at fast_hot in power-down, against about 2 nA
+       before.
+     - ``precharge`` is low while en is low.
+     - Row ``off_current`` (``reset_release``, every corner): 0.001 to
+       0.65 uA.
+   * - 34
+     - low
+     - With the delay capacitor at 1.8 pF and its discharge switch at
+       0.42 um, an en-low pulse of 20 ns at slow_cold emptied it only to
+       0.53 V, and reset was held for 85 ns after the bias returned
+       instead of about 0.4 us. A 10 ns pulse gave no reset, as before.
+     - The discharge switch is 2 um wide.
+     - None yet. A ``bias_startup`` variant with en-low pulses of 5 to
+       40 ns is listed in ``signoff/pending`` (``en_glitch``).
+   * - 35
+     - low
+     - The divider copy's off rail switches leaked into vd at fast_hot and
+       moved vmain - vcomp/2 by 3.9 mV at code 0 and 1.5 mV at code 7.
+     - Each rail switch is a stacked pair. ``dac_levels`` at fast_hot
+       gives a step ratio error of 0.050 % against 0.067 % before the
+       precharges.
+     - ``dac_levels`` (row ``dac_ratio_mismatch`` at typical with
+       mismatch samples).
