@@ -611,8 +611,9 @@ both corners. The largest bin from 8 to 12 MHz is at every corner bin 42, the
 tone's second harmonic, which an Rc that changes with vcomp's level
 (finding 26) can produce.
 
-Neither is mended yet, and both fixes belong in the circuits, not in the
-testbenches. vmain's divider nodes must be held near their level while reset
+Both fixes belong in the circuits, not in the testbenches. The start-up
+is mended in section 7.5, where the reference string turned out to be the
+larger part of it. The Rc bypass is not mended yet. vmain's divider nodes must be held near their level while reset
 is high (a precharge from vmid), or reset held until the divider has
 settled, so the loop starts within range. A longer settling time in the
 benches would only hide the start-up. The Rc bypass pairs must conduct
@@ -746,6 +747,18 @@ extracted array, the trim codes of each run unchanged at 33 and 3, 28 and 4,
      - 39.6
      - 44.9
      - 41.7
+   * - precharge after reset, off with en low (commit 7524dc7)
+     - 36.2
+     - 42.1
+     - 45.2
+     - 38.6
+
+With the landed design ``tone_typical`` and ``tone_corners`` are met, and
+the gel fit and Cs 1.2 pF give 44.6 and 42.0 dB at typical. The largest bin
+from 8 to 12 MHz is still the tone's second harmonic (13.9 to 21.8 dB over
+the median), so ``no_tone_8_12`` stays missed. Single 512-cycle figures
+scatter by a few dB (Cs 3.0 pF gave 41.7 and 38.6 dB on the last two
+designs), so each figure holds for its own run.
 
 The ready delay was also tried shorter with the vmain precharge of commit
 4e1c163 at slow_cold: 200 kOhm with 0.9 pF gave 16.2 dB and 400 kOhm with

@@ -27,13 +27,14 @@ loop at 120 MHz.
           │ Cc 6b, Rc 4b │        │ string, TGs, buffer   │
           └──────────────┘        └───────────────────────┘
    constant_gm_bias feeds OTA1, OTA2 and the vcomp buffer, and its ready
-   detector releases the reset switches; ccode[5:0], rcode[3:0], en are pins
+   detector releases the reset switches, then the DAC's and the ladder's
+   precharge strings; ccode[5:0], rcode[3:0], en are pins
 ```
 
 ## 2. Results
 
-The figures below come from `bash .ci/run` in a fresh clone (55 minutes on
-8 cores, with other runs beside it), at the typical (tt, 1.8 V, 27 C),
+The figures below come from `bash .ci/run` in a fresh clone of commit
+3ac6139 (73 minutes on 8 cores, with a supply-ramp run beside it), at the typical (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every block is a schematic with
 junction areas and estimated wire loads, and the compensation array is its
 extracted layout in every bench. Each figure is the worst over the corners,
@@ -47,34 +48,37 @@ so the model rows are not measured.
 | ota1_phase_margin_light | ota1_loop | >= 55 deg | 63.7 | slow_cold | schematic | met |
 | ota2_phase_margin | ota2_loop | >= 55 deg | 70.6 | fast_hot | schematic | met |
 | comparator_offset | comparator_offset | sigma <= 12 mV | 8.35 | typical, 30 samples | schematic | met |
-| bias_startup | bias_startup | <= 5 us | 0.249 | slow_cold | schematic | met |
+| bias_startup | bias_startup | <= 5 us | 0.245 | slow_cold | schematic | met |
 | cc_dnl | cc_codes | <= 0.5 LSB | 0.112 | slow_cold | extracted | met |
 | cc_monotonic | cc_codes | 1 | 1 | all | extracted | met |
 | cc_span_low | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted | met |
 | cc_span_high | cc_codes | >= 3.0 pF | 3.59 | fast_hot | extracted | met |
-| tone_typical | channel_tone | >= 40 dB | 35.2 | typical | schematic, array extracted | missed |
-| tone_corners | channel_tone | >= 34 dB | 16.2 | slow_cold | schematic, array extracted | missed (35.2 typical, 41.4 fast_hot) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.77 to -0.54 | fast_hot, slow_cold | schematic, array extracted | met |
-| power | channel_tone | <= 1.2 mW | 1.058 | typical | schematic, array extracted | met |
+| tone_typical | channel_tone | >= 40 dB | 42.1 | typical | schematic, array extracted | met |
+| tone_corners | channel_tone | >= 34 dB | 36.2 | slow_cold | schematic, array extracted | met (42.1 typical, 45.2 fast_hot) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.75 to -0.32 | fast_hot, slow_cold | schematic, array extracted | met |
+| power | channel_tone | <= 1.2 mW | 1.052 | typical | schematic, array extracted | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
 | model_agreement | model_agreement | <= 3 dB | | | model | not built |
-| tone_gel (project) | channel_tone | >= 34 dB | 37.5 | typical | schematic, array extracted | met |
-| tone_cs_low (project) | channel_tone | >= 34 dB | 37.3 | typical | schematic, array extracted | met |
-| tone_cs_high (project) | channel_tone | >= 34 dB | 34.4 | typical | schematic, array extracted | met |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 17.7 | typical | schematic, array extracted | missed (the tone's second harmonic) |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 19.2 | typical | schematic, array extracted | missed |
-| dac_settle_comp (project) | dac_settle | <= 6 ns | 12.0 | fast_hot | schematic, array extracted | missed |
-| dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.78, 0.08 | fast_hot, slow_cold | schematic | met |
-| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.618 to 0.971 | fast_hot, slow_cold | schematic | met |
+| tone_gel (project) | channel_tone | >= 34 dB | 44.6 | typical | schematic, array extracted | met |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 42.0 | typical | schematic, array extracted | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 38.6 | typical | schematic, array extracted | met |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 21.8 | slow_cold | schematic, array extracted | missed (the tone's second harmonic) |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 19.8 | typical | schematic, array extracted | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 12.2 | fast_hot | schematic, array extracted | missed |
+| dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.80, 0.08 | fast_hot, slow_cold | schematic | met |
+| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.621 to 0.975 | fast_hot, slow_cold | schematic | met |
 | dac_zout (project) | dac_settle | <= 100 Ohm | 96.5 | fast_hot | schematic | met |
 | dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 28 986 | slow_cold | schematic | missed |
-| dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.25, 2.26, 0.37 | typical, 10 samples | schematic | met |
+| dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.12, 2.26, 0.24 | typical, 10 samples | schematic | met |
+| dac_start_error (project) | reset_release | -10 to 10 mV | 5.7 | typical | schematic, array extracted | met |
+| ladder_start_error (project) | reset_release | -5 to 5 mV | -2.5 | fast_hot | schematic | met |
+| off_current (project) | reset_release | <= 1 uA | 0.65 | fast_hot | schematic, array extracted | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.862 | slow_cold | schematic | met |
 | comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
-| quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 18.9 | typical, 10 samples | schematic | met |
-| quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.235 | slow_cold, typical | schematic | met |
-| quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 2.52 | fast_hot | schematic | met |
+| quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 20.5 | typical, 10 samples | schematic | missed |
+| quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.229 | slow_cold, typical | schematic | met |
+| quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 3.27 | fast_hot | schematic | met |
 | cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.105 | typical, 10 samples | extracted | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
@@ -83,8 +87,16 @@ benches trim the array at each corner: Cc one code under the code whose
 front-end residual is least, and Rc so that Rc Cc is twice vmain's time
 constant (design notes, sections 4.3 and 7.3). The codes of each run are
 printed with its figures: Cc 33 and Rc 3 for the water fit at typical, 28
-and 3 at slow_cold, 37 and 2 at fast_hot. At slow_cold the loop is still
-overloaded when the record starts (design notes, section 7.4).
+and 4 at slow_cold, 37 and 2 at fast_hot. While the channel is not ready,
+precharge strings set the quantizer's references and vmain's divider, so
+the loop starts within range at every corner (design notes, section 7.5).
+
+The output spectrum of the typical run is shown below (`channel_tone`,
+typical, schematic blocks with the extracted array, drawn by
+`scripts/tone_spectrum.py`). The peak near 10 MHz is the tone's second
+harmonic, which `no_tone_8_12` counts.
+
+![Output spectrum at typical](doc/figures/tone_spectrum_typical.png)
 
 ## 3. Compensation array layout
 
