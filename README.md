@@ -82,7 +82,10 @@ so the model rows are not measured.
 | cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.105 | typical, 10 samples | extracted | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
-its reason, so the verdict of the sign-off run is SIGNOFF OPEN. The channel
+its reason. The run of commit 3ac6139 ended in SIGNOFF FAIL on
+`quantizer_thresholds_mismatch`, which missed there for the first time and
+was then added to the list, so the next run is expected to end in SIGNOFF
+OPEN. It has not been run since. The channel
 benches trim the array at each corner: Cc one code under the code whose
 front-end residual is least, and Rc so that Rc Cc is twice vmain's time
 constant (design notes, sections 4.3 and 7.3). The codes of each run are
