@@ -64,9 +64,10 @@ XMinv1p      early   sense   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=
 XMbufn       rise    early   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMbufp       rise    early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 
-* Ready is held about 0.4 us past the core. OTA1's tail gates (about 2 pF
-* behind its 20 uA diode) need 100 ns, and the DAC's and the ladder's
-* precharge strings, the vcomp buffer's class-AB bias and vg need the rest.
+* reset falls 0.29 to 0.50 us after en (fast_hot to slow_cold). OTA1's tail
+* gates (about 2 pF behind its 20 uA diode) need 100 ns, and the DAC's and the
+* ladder's precharge strings, the vcomp buffer's class-AB bias and vg need
+* the rest.
 * The delay capacitor holds the not-ready level when it is empty, so a
 * supply ramp starts with reset asserted, and en low empties it at once.
 XRdelay      rise    late    vss  sky130_fd_pr__res_high_po_0p35 l=394                                                     $ 400 kOhm
@@ -88,7 +89,7 @@ XMinv3p      ready   reset   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=
 * Precharge
 * ----------------------------------------------------------------------------
 
-* precharge holds the DAC's and the ladder's precharge strings about 120 ns
+* precharge holds the DAC's and the ladder's precharge strings 72 to 120 ns
 * past reset, so they set vd and the taps again after vg's tie to vmain has
 * opened and stopped carrying current. It is low while en is low, so the
 * strings draw nothing in power-down.

@@ -166,8 +166,7 @@ XCd        vcomp  vd     sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6    $ 2.13 pF
 * The divider floats while en is low and would take about 2 us to settle
 * through its 67 kOhm. While precharge is high a copy of it at a tenth of the
 * resistance sets vd's level for whatever code vcomp holds. Its switches
-* sit at the rails and at vcomp, and at 0.3 kOhm or less they move the
-* ratio by under 2 %. Every leg must open within a gate delay of the others,
+* sit at the rails and at vcomp, where they conduct best. Every leg must open within a gate delay of the others,
 * because a leg that stays on alone for 10 ns pulls vd by tens of millivolts.
 XRq1a      q1     q1a    vss    sky130_fd_pr__res_high_po_0p35 l=7.16    $ 6.7 kOhm unit
 XRq1b      q1a    vd     vss    sky130_fd_pr__res_high_po_0p35 l=7.16
@@ -182,7 +181,7 @@ XRq3e      q3d    q3e    vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XRq3f      q3e    q3     vss    sky130_fd_pr__res_high_po_0p35 l=7.16
 XMq1n      vcomp  precharge  q1     vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMq1p      vcomp  prechargeb q1     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
-XMq2a      q2s    prechargeb vdd    vdd   sky130_fd_pr__pfet_01v8      w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ stacked pairs leak a tenth as much into vd
+XMq2a      q2s    prechargeb vdd    vdd   sky130_fd_pr__pfet_01v8      w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ stacked against leakage into vd at 85 C
 XMq2b      q2     prechargeb q2s    vdd   sky130_fd_pr__pfet_01v8      w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58 
 XMq3a      q3     precharge  q3s    vss   sky130_fd_pr__nfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 
 XMq3b      q3s    precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 

@@ -358,6 +358,22 @@ about three times the run time. With 3 pF the bench gives 1.42, 1.02 and
 10 typical mismatch samples; ``quantizer_kick`` leaves 1.63, 1.87 and
 0.98 mV on v2 and the quantizer takes 0.235 mW at typical.
 
+5.9 Threshold mismatch over its limit after the reference precharge
+-------------------------------------------------------------------
+
+The sign-off run of commit 3ac6139 gave 20.48 mV in sample 7 of
+``quantizer_thresholds_mismatch`` (typical, 10 fixed-seed samples,
+schematic) against 20 mV, where the worst sample had been 18.9 mV. Both
+netlists were run again with 10 samples at typical. Without mismatch the
+worst threshold is 1.42 mV in both, and with mismatch the range of the
+samples moved from 7.9 to 18.9 mV to 4.6 to 20.5 mV. The reference
+precharge string added devices to the ladder, so the fixed-seed draw of
+every sample changed, and the row had kept only 1.1 mV of margin
+(``quantizer_thresholds_settled``). The pfet comparator cells have an
+offset sigma of 8.35 mV (``comparator_offset``), the same order as the
+spread, but the share of each source in sample 7 is not analysed. No fix is
+made yet, and the row is listed in ``signoff/pending``.
+
 6. Testbenches
 ==============
 
@@ -660,10 +676,10 @@ when reset fell, as the following table lists.
      - 25 to 50 mV under its level
      - Rab Cab (0.2 us) sets the pull-up's rest current after en
 
-The bias block now gives two signals. ``reset`` is held about 0.4 us past
-the bias (400 kOhm, 1.8 pF) and squared up by two inverters. While it is
-high, vg is tied to vmain besides the first stage's and the integrator's
-reset switches. ``precharge`` follows about 120 ns later and is low while
+The bias block now gives two signals. ``reset`` is delayed by 400 kOhm and
+1.8 pF and squared up by two inverters, and it falls 0.29 to 0.50 us after en
+(``bias_startup``, fast_hot to slow_cold). While it is high, vg is tied to vmain besides the first stage's and the integrator's
+reset switches. ``precharge`` falls 72 to 120 ns later and is low while
 en is low. While it is high, a string of the reference string's ratios at
 a tenth of its resistance drives every tap, a copy of vmain's divider at a
 tenth of its resistance sets vd for whatever code vcomp holds (vmain =

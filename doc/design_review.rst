@@ -390,7 +390,7 @@ table.
        source (about 6.8 kOhm through the divider copy). With the tie held
        off the error fell to 4.5 mV.
      - ``precharge`` holds the divider copy, the reference copy and the
-       Rab short about 120 ns past reset, after the tie has opened. The
+       Rab short 72 to 120 ns past reset, after the tie has opened. The
        error is now 1.9 to 5.7 mV.
      - Row ``dac_start_error`` (``reset_release``, every corner). A
        release moved across one element period is not run.

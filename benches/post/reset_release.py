@@ -23,19 +23,15 @@ def main():
         # en is low until 100 ns
         off_current = measure.mean_over(time, current, 20e-9, 90e-9)
 
-        # vmain is vcomp / 2 + vdd / 3 at every code once the divider has
-        # settled; means over whole code pairs, so the 3-4 toggle drops out
-        offset = vmain - vcomp / 2
-        start = release, release + 8 * PERIOD
-        end = time[-1] - 8 * PERIOD, time[-1]
-        divider_error = measure.mean_over(time, offset, *start) - measure.mean_over(time, offset, *end)
-        vcomp_error = measure.mean_over(time, vcomp, *start) - measure.mean_over(time, vcomp, *end)
+        # means over whole code pairs, so the 3-4 toggle drops out
+        def error(level):
+            after = measure.mean_over(time, level, release, release + 8 * PERIOD)
+            return after - measure.mean_over(time, level, time[-1] - 8 * PERIOD, time[-1])
 
-        # the worst of the ladder's ends and middle
-        reference_error = measure.largest_signed([
-            measure.mean_over(time, level, *start) - measure.mean_over(time, level, *end)
-            for level in (ref1, vmid, ref7)
-        ])
+        # vmain is vcomp / 2 + vdd / 3 at every code once the divider has settled
+        divider_error = error(vmain - vcomp / 2)
+        vcomp_error = error(vcomp)
+        reference_error = measure.largest_signed([error(level) for level in (ref1, vmid, ref7)])
     except measure.MeasureError as error:
         print(f"reset_release: {error}", file=sys.stderr)
         return 1
