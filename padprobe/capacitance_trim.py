@@ -64,6 +64,15 @@ def cancellation_product(forward, reverse):
     return (2 * r_forward * c_forward ** 2 - r_reverse * c_reverse ** 2) / c_forward
 
 
+def resistance_spread(resistances):
+    """(max - min) / min over the branch's resistance at every drive level, in percent."""
+    if len(resistances) < 2:
+        raise MeasureError("the spread needs the resistance at two levels at least")
+    if any(not math.isfinite(value) or value <= 0 for value in resistances):
+        raise MeasureError("a branch resistance is not a finite positive value")
+    return 100 * (max(resistances) - min(resistances)) / min(resistances)
+
+
 # ----------------------------------------------------------------------------
 # Trim rules
 # ----------------------------------------------------------------------------

@@ -291,3 +291,62 @@ def test_spice_numbers():
     assert channel.spice_number("1.56m") == pytest.approx(1.56e-3)
     with pytest.raises(MeasureError):
         channel.spice_number("two pF")
+
+
+# ----------------------------------------------------------------------------
+# Branch resistance over the drive levels
+# ----------------------------------------------------------------------------
+
+def test_resistance_spread_known_answer():
+    assert trim.resistance_spread([900.0, 950.0, 990.0]) == pytest.approx(10.0, rel=1e-9)
+    assert trim.resistance_spread([500.0, 500.0]) == 0.0
+
+
+def test_resistance_spread_with_the_extremes_either_way():
+    assert trim.resistance_spread([1667.0, 1200.0, 924.0]) == pytest.approx(80.41, abs=0.01)
+    assert trim.resistance_spread([924.0, 1200.0, 1667.0]) == pytest.approx(80.41, abs=0.01)
+
+
+def test_resistance_spread_of_garbled_readings_fails():
+    with pytest.raises(MeasureError):
+        trim.resistance_spread([800.0])
+    with pytest.raises(MeasureError):
+        trim.resistance_spread([800.0, float("nan")])
+    with pytest.raises(MeasureError):
+        trim.resistance_spread([800.0, -5.0])
+
+
+def level_stand_in(tmp_path):
+    # depletion bypasses, so they also conduct at vcomp's low levels
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    netlist.write_text(netlist.read_text().replace("bypass pmos level=1 vto=-0.5", "bypass pmos level=1 vto=0.5"))
+    return header, netlist
+
+
+def test_level_resistances_of_a_fixed_branch(tmp_path):
+    from benches import branch_resistance as bench
+    header, netlist = level_stand_in(tmp_path)
+    # code 5 leaves 300 + 100 + 400 Ohm in the branch at every level
+    resistances = bench.level_resistances(tmp_path, header, netlist, 1.8, "levels", (32, 5))
+    assert len(resistances) == 8
+    assert resistances == pytest.approx([800.0] * 8, rel=2e-3)
+    assert trim.resistance_spread(resistances) < 0.2
+
+
+def test_level_resistances_follow_a_weak_bypass(tmp_path):
+    from benches import branch_resistance as bench
+    header, netlist = level_stand_in(tmp_path)
+    # an nfet bypass of bit 3 with its gate at vdd conducts worse as the drive level rises
+    netlist.write_text(netlist.read_text().replace("mby3   n3 r3 n4 vdd bypass w=100 l=1",
+                                                   "mby3   n3 vdd n4 vss select w=0.004 l=1"))
+    resistances = bench.level_resistances(tmp_path, header, netlist, 1.8, "levels", (32, 15))
+    assert resistances[0] < resistances[3] < resistances[7]
+    assert trim.resistance_spread(resistances) > 5
+
+
+def test_level_resistances_without_an_array_fail(tmp_path):
+    from benches import branch_resistance as bench
+    header, netlist = stand_in(tmp_path, (1, 2, 4, 8, 16, 32))
+    netlist.write_text("* no array\n")
+    with pytest.raises(MeasureError):
+        bench.level_resistances(tmp_path, header, netlist, 1.8, "levels", (32, 5))
