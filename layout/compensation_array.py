@@ -13,22 +13,24 @@ import klayout.db as db
 
 # Each switch is a TG whose n and p halves share one finger count.
 #               w_n    l_n   w_p    l_p   fingers
-CC_SWITCH = [(1,     0.15, 2,     0.35, 1),     # bit 0
-             (2,     0.15, 4,     0.35, 1),
-             (4,     0.15, 8,     0.35, 1),
-             (8,     0.15, 16,    0.35, 2),
-             (16,    0.15, 32,    0.35, 4),
-             (32,    0.15, 64,    0.35, 8)]     # bit 5
-BYPASS    = [(144,   0.15, 288,   0.35, 32),    # Rc bit 0
-             (72,    0.15, 144,   0.35, 16),
-             (36,    0.15, 72,    0.35, 8),
-             (18,    0.15, 36,    0.35, 4)]     # Rc bit 3
+CC_SWITCH = [(2,     0.15, 8,     0.35, 1),     # bit 0
+             (4,     0.15, 16,    0.35, 2),
+             (8,     0.15, 32,    0.35, 4),
+             (16,    0.15, 64,    0.35, 8),
+             (32,    0.15, 128,   0.35, 16),
+             (64,    0.15, 256,   0.35, 32)]    # bit 5
+BYPASS    = [(40,    0.15, 320,   0.35, 40),    # Rc bit 0
+             (20,    0.15, 160,   0.35, 20),
+             (10,    0.15, 80,    0.35, 10),
+             (5,     0.15, 40,    0.35, 5)]     # Rc bit 3
+WELL_TIE  = (2,      0.35)                      # pfet_01v8_lvt in the bypass well
+WELL_OFF  = (0.84,   0.15)                      # pfet_01v8 in a vdd well
 INVERTER  = (0.42,   0.15, 0.84,  0.15)
 CAP_SIDE  = 5.48                                # cap_mim_m3_1, 60 fF
 RES_W     = 5.73                                # res_high_po_5p73, the 100 Ohm unit
 RES_L     = 0.51
 
-# Cc units, top row first; D is the spare position, shorted to vg. The MSB
+# Cc units, top row first; D is the spare position, shorted to ctop. The MSB
 # takes one colour of the checkerboard, so every lower unit has the same MSB
 # neighbours and the plate-to-plate coupling does not disturb the steps.
 PLAN = """
@@ -56,15 +58,35 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 PITCH_X, PITCH_Y = 7.24, 7.00       # the wider pitch makes room for the bottom-plate tab
 ARRAY_X, ARRAY_Y = 1.0, 18.6        # lower left capm of the dummy ring
 TRACK_SLOT = {5: 0, 3: 1, 1: 2, 0: 3, 2: 4, 4: 5}
-RES_X, RES_Y = 74.0, 18.9           # lower left poly of the first Rc unit
+RES_X, RES_TOP = 73.0, 86.6         # left poly of column A, top of its last unit
 RES_PITCH = 4.94
+BYPASS_Y = 87.6                     # bypass row above the array
+BYPASS_END = 84.6                   # last finger of the bit 0 gate, over the vg end of Rc
+CODE_X = 67.4                       # rcode lines down under the right ring column
+VDD_X = 70.6
 
-# switch row, heights above the vss rail
-NBAR, PBAR = (1.0, 1.4), (15.95, 16.35)
-NDIFF, PDIFF = 1.65, 15.7           # bottom of n fingers, top of p fingers
-LBUS, UBUS = (3.2, 6.2), (9.0, 12.0)
-NWELL_Y = 6.5
-MAX_WN, MAX_WP = 4.5, 9.0
+# rcode lines at the foot of the bypass row: the lowest turns down first
+CODE_Y = {0: 1.2, 1: 1.75, 2: 2.3, 3: 2.85}
+LANE_Y = {"rc1": 5.8, "rc2": 6.9}
+
+
+class Row:
+    """Heights of a switch row: n fingers up from ndiff, p fingers down from pdiff."""
+
+    def __init__(self, base, max_wn, max_wp, lower, upper):
+        self.base, self.max_wn, self.max_wp = base, max_wn, max_wp
+        self.ndiff = base + 1.65
+        self.nwell = self.ndiff + max_wn + 0.35
+        self.pdiff = self.nwell + 0.2 + max_wp
+        self.nbar = (base + 1.0, base + 1.4)
+        self.pbar = (self.pdiff + 0.25, self.pdiff + 0.65)
+        self.lbus = (base + lower[0], base + lower[1])
+        self.ubus = (base + upper[0], base + upper[1])
+        self.top = self.pdiff + 1.75
+
+
+CC_ROW = Row(0.0, 4.5, 9.0, (3.2, 6.2), (9.0, 12.0))
+RC_ROW = Row(BYPASS_Y, 1.0, 8.0, (4.0, 5.2), (7.6, 8.8))
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -105,13 +127,14 @@ def via_stack(x, y, lowest, highest):
         square(metal, x, y, pitch + size + 0.2)
 
 
-def contacts(x, y1, y2):
-    """A column of diffusion contacts with li and mcons over them."""
+def contacts(x, y1, y2, mcon=True):
+    """A column of diffusion contacts with li, and mcons over them unless the net stays on li."""
     cuts = grid(y1 + 0.06, y2 - 0.06, 0.17, 0.34)
     for y in cuts:
         square("licon", x, y, 0.17)
-    for y in grid(cuts[0] - 0.085, cuts[-1] + 0.085, 0.17, 0.36):
-        square("mcon", x, y, 0.17)
+    if mcon:
+        for y in grid(cuts[0] - 0.085, cuts[-1] + 0.085, 0.17, 0.36):
+            square("mcon", x, y, 0.17)
     box("li", x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
 
 
@@ -199,7 +222,7 @@ for bit in range(5):
     box("met1", 0.15, y - 0.165, 0.65, y + 0.165)
     square("via1", 0.4, y, 0.15)
 
-# vg: met4 mesh over the active units, and a strap out through the top ring
+# ctop: met4 mesh over the active units
 for column in range(1, 9):
     for row in range(1, 9):
         x, y = capm_origin(column, row)
@@ -207,12 +230,18 @@ for column in range(1, 9):
             box("met4", x + CAP_SIDE - 0.5, y + CAP_SIDE / 2 - 0.5, x + PITCH_X + 0.5, y + CAP_SIDE / 2 + 0.5)
         if row < 8:
             box("met4", x + CAP_SIDE / 2 - 0.5, y + CAP_SIDE - 0.5, x + CAP_SIDE / 2 + 0.5, y + PITCH_Y + 0.5)
-strap_x = capm_origin(5, 0)[0] - (PITCH_X - CAP_SIDE) / 2
-top_edge = capm_origin(0, 9)[1] + CAP_SIDE + 0.3
-box("met4", strap_x - 0.3, capm_origin(0, 8)[1] + CAP_SIDE / 2, strap_x + 0.3, top_edge)
-label("met4", "vg", strap_x, top_edge - 0.3)
 
-# dummy ring: plates merged into one met3 frame, tops joined in met4, all on vss
+def ring_gap(column):
+    return capm_origin(column + 1, 0)[0] - (PITCH_X - CAP_SIDE) / 2
+
+
+# bypass row start: every bit takes 6.125 um before its gate and 2.275 um after it
+bypass_x = BYPASS_END - 0.64 * sum(size[4] for size in BYPASS) - 4 * 6.125 - 3 * 2.275
+ctop_bus_x = bypass_x + 1.825 + 4.3 + 0.32 * BYPASS[3][4]
+strap_column = min(range(1, 8), key=lambda column: abs(ring_gap(column) - ctop_bus_x))
+
+# dummy ring: plates merged into one met3 frame, tops joined in met4, all on vss,
+# open where ctop leaves through the top ring and through the right one
 ring = [(column, row) for column in range(10) for row in range(10) if column in (0, 9) or row in (0, 9)]
 x0, y0 = capm_origin(0, 0)
 x9, y9 = capm_origin(9, 9)
@@ -222,66 +251,87 @@ for band in ((x0, y0, x9 + CAP_SIDE, y0 + CAP_SIDE), (x0, y9, x9 + CAP_SIDE, y9 
 for column, row in ring:
     mim_unit(column, row)
     x, y = capm_origin(column, row)
-    if (column + 1, row) in ring and row in (0, 9) and not (row == 9 and column == 4):
+    if (column + 1, row) in ring and row in (0, 9) and not (row == 9 and column == strap_column):
         box("met4", x + CAP_SIDE - 0.5, y + CAP_SIDE / 2 - 0.5, x + PITCH_X + 0.5, y + CAP_SIDE / 2 + 0.5)
         square("via3", x + CAP_SIDE + (PITCH_X - CAP_SIDE) / 2, y + CAP_SIDE / 2, 0.2)
-    if (column, row + 1) in ring and column in (0, 9):
+    if (column, row + 1) in ring and column in (0, 9) and not (column == 9 and row == 8):
         box("met4", x + CAP_SIDE / 2 - 0.5, y + CAP_SIDE - 0.5, x + CAP_SIDE / 2 + 0.5, y + PITCH_Y + 0.5)
         square("via3", x + CAP_SIDE / 2, y + CAP_SIDE + (PITCH_Y - CAP_SIDE) / 2, 0.2)
 
 # ----------------------------------------------------------------------------
-# Switch row: inverter and TG per bit, under the array
+# Switch rows: code inverters and TGs
 # ----------------------------------------------------------------------------
 
-def inverter(xg, drives_pbar):
-    """Code inverter at gate x; the input joins the n bar (Cc) or the p bar (bypass)."""
+def inverter(row, xg, drives_pbar):
+    """Code inverter at gate x; the input joins the n bar (Cc) or the p bar (bypass). Returns the input's y."""
     wn, ln, wp, lp = INVERTER
-    box("diff", xg - 0.645, NDIFF, xg + 0.645, NDIFF + wn)
-    box("diff", xg - 0.645, PDIFF - wp, xg + 0.645, PDIFF)
+    box("diff", xg - 0.645, row.ndiff, xg + 0.645, row.ndiff + wn)
+    box("diff", xg - 0.645, row.pdiff - wp, xg + 0.645, row.pdiff)
     for x in (xg - 0.5, xg + 0.5):
-        contacts(x, NDIFF, NDIFF + wn)
-        contacts(x, PDIFF - wp, PDIFF)
-    box("met1", xg - 0.645, 0.4, xg - 0.355, NDIFF + wn)
-    box("met1", xg - 0.645, PDIFF - wp, xg - 0.355, 16.8)
+        contacts(x, row.ndiff, row.ndiff + wn)
+        contacts(x, row.pdiff - wp, row.pdiff)
+    box("met1", xg - 0.645, row.base + 0.4, xg - 0.355, row.ndiff + wn)
+    box("met1", xg - 0.645, row.pdiff - wp, xg - 0.355, row.pdiff + 1.1)
     if drives_pbar:
-        box("poly", xg - ln / 2, NBAR[0], xg + ln / 2, PDIFF + 0.13)
-        poly_contact(xg, 1.2)
-        pin_top = NBAR[1]
-        poly_contact(xg + 0.5, 16.15)
-        box("met1", xg + 0.355, NDIFF, xg + 0.645, PBAR[1])
+        box("poly", xg - ln / 2, row.nbar[0], xg + ln / 2, row.pdiff + 0.13)
+        poly_contact(xg + 0.5, row.pbar[0] + 0.2)
+        box("met1", xg + 0.355, row.ndiff, xg + 0.645, row.pbar[1])
+        y_in = row.base + 1.2
     else:
-        box("poly", xg - ln / 2, NDIFF - 0.13, xg + ln / 2, PBAR[1])
-        poly_contact(xg, 2.6)
-        pin_top = 2.8
-        poly_contact(xg + 0.5, 1.2)
-        box("met1", xg + 0.355, NBAR[0], xg + 0.645, PDIFF)
-    box("met1", xg - 0.16, pin_top - 0.4, xg + 0.16, pin_top)
-    square("via1", xg, pin_top - 0.2, 0.15)
-    box("met2", xg - 0.15, 0, xg + 0.15, pin_top)
+        box("poly", xg - ln / 2, row.ndiff - 0.13, xg + ln / 2, row.pbar[1])
+        poly_contact(xg + 0.5, row.base + 1.2)
+        box("met1", xg + 0.355, row.nbar[0], xg + 0.645, row.pdiff)
+        y_in = row.base + 3.3
+    poly_contact(xg, y_in)
+    return y_in
 
 
-def switch(x0, size, lower, upper):
+def switch(row, x0, size):
     """TG with nf + 1 met1 strips, alternately on the lower and upper met2 bus."""
     wn, ln, wp, lp, nf = size
     wn, wp = wn / nf, wp / nf
-    assert wn <= MAX_WN and wp <= MAX_WP, size
+    assert wn <= row.max_wn and wp <= row.max_wp, size
     x_end = x0 + 0.64 * nf
-    box("diff", x0 - 0.145, NDIFF, x_end + 0.145, NDIFF + wn)
-    box("diff", x0 - 0.145, PDIFF - wp, x_end + 0.145, PDIFF)
+    box("diff", x0 - 0.145, row.ndiff, x_end + 0.145, row.ndiff + wn)
+    box("diff", x0 - 0.145, row.pdiff - wp, x_end + 0.145, row.pdiff)
     for finger in range(nf + 1):
         x = x0 + 0.64 * finger
-        contacts(x, NDIFF, NDIFF + wn)
-        contacts(x, PDIFF - wp, PDIFF)
-        box("met1", x - 0.145, NDIFF, x + 0.145, PDIFF)
-        bus = lower if finger % 2 == 0 else upper
-        for y in grid(*bus, 0.15, 0.8):
+        contacts(x, row.ndiff, row.ndiff + wn)
+        contacts(x, row.pdiff - wp, row.pdiff)
+        box("met1", x - 0.145, row.ndiff, x + 0.145, row.pdiff)
+        for y in grid(*(row.lbus if finger % 2 == 0 else row.ubus), 0.15, 0.8):
             square("via1", x, y, 0.15)
     for finger in range(nf):
         x = x0 + 0.32 + 0.64 * finger
-        box("poly", x - ln / 2, NBAR[0], x + ln / 2, NDIFF + wn + 0.13)
-        box("poly", x - lp / 2, PDIFF - wp - 0.13, x + lp / 2, PBAR[1])
-    box("lvtn", x0 + 0.32 - lp / 2 - 0.18, NDIFF - 0.18, x_end - 0.32 + lp / 2 + 0.18, PDIFF + 0.18)
+        box("poly", x - ln / 2, row.nbar[0], x + ln / 2, row.ndiff + wn + 0.13)
+        box("poly", x - lp / 2, row.pdiff - wp - 0.13, x + lp / 2, row.pbar[1])
+    box("lvtn", x0 + 0.32 - lp / 2 - 0.18, row.ndiff - 0.18, x_end - 0.32 + lp / 2 + 0.18, row.pdiff + 0.18)
     return x_end
+
+
+def bus(net, level, left, right):
+    old = buses.get(net, (level, left, right))
+    buses[net] = (level, min(old[1], left), max(old[2], right))
+
+
+def rails(row, left, right, vdd_taps):
+    """vss tap and rail along the foot, vdd rail along the head with its taps."""
+    base, head = row.base, row.pdiff + 1.3
+    box("tap", left, base + 0.15, right, base + 0.65)
+    box("psdm", left - 0.125, base + 0.025, right + 0.125, base + 0.775)
+    for x in grid(left, right, 0.17, 0.34):
+        square("licon", x, base + 0.4, 0.17)
+    for x in grid(left + 0.1, right - 0.1, 0.17, 0.36):
+        square("mcon", x, base + 0.4, 0.17)
+    box("li", left, base + 0.23, right, base + 0.57)
+    for tap_left, tap_right in vdd_taps:
+        box("tap", tap_left, head - 0.25, tap_right, head + 0.25)
+        box("nsdm", tap_left - 0.125, head - 0.375, tap_right + 0.125, head + 0.375)
+        for x in grid(tap_left, tap_right, 0.17, 0.34):
+            square("licon", x, head, 0.17)
+        for x in grid(tap_left + 0.1, tap_right - 0.1, 0.17, 0.36):
+            square("mcon", x, head, 0.17)
+        box("li", tap_left, head - 0.17, tap_right, head + 0.17)
 
 
 def placed(cursor, size, bit):
@@ -293,70 +343,46 @@ def placed(cursor, size, bit):
             return max(cursor, x + 0.33 - width), column
 
 
-def bus(net, level, left, right):
-    old = buses.get(net, (level, left, right))
-    buses[net] = (level, min(old[1], left), max(old[2], right))
-
-
+# Cc row under the array: bit switches from drive to the bottom plates
 buses, riser_column = {}, {}
 cursor = row_start = 1.2
 for bit, size in enumerate(CC_SWITCH):
     start, riser_column[bit] = placed(cursor, size, bit)
     riser = track_x(riser_column[bit], bit)
     xg = start + 0.645
-    inverter(xg, drives_pbar=True)
-    x_end = switch(xg + 1.06, size, LBUS, UBUS)
-    box("poly", xg - 0.075, NBAR[0], x_end - 0.32 + 0.075, NBAR[1])
-    box("poly", xg + 0.335, PBAR[0], x_end - 0.32 + 0.175, PBAR[1])
-    box("met2", start, UBUS[0], x_end + 0.145, UBUS[1])
-    bus("cnode", LBUS, start, x_end + 0.145)
-    box("met2", riser, UBUS[1] - 0.5, riser + 0.33, collector_y[bit] + 0.165)
+    y_in = inverter(CC_ROW, xg, drives_pbar=True)
+    box("met1", xg - 0.16, y_in - 0.2, xg + 0.16, y_in + 0.2)
+    square("via1", xg, y_in, 0.15)
+    box("met2", xg - 0.15, 0, xg + 0.15, y_in + 0.2)
+    x_end = switch(CC_ROW, xg + 1.06, size)
+    box("poly", xg - 0.075, CC_ROW.nbar[0], x_end - 0.32 + 0.075, CC_ROW.nbar[1])
+    box("poly", xg + 0.335, CC_ROW.pbar[0], x_end - 0.32 + 0.175, CC_ROW.pbar[1])
+    box("met2", start, CC_ROW.ubus[0], x_end + 0.145, CC_ROW.ubus[1])
+    bus("drive", CC_ROW.lbus, start, x_end + 0.145)
+    box("met2", riser, CC_ROW.ubus[1] - 0.5, riser + 0.33, collector_y[bit] + 0.165)
     square("via1", riser + 0.165, collector_y[bit], 0.15)
     label("met2", f"ccode{bit}", xg, 0.2)
     cursor = x_end + 0.145 + 0.27
+row_end = cursor - 0.27
+assert row_end + 0.6 < CODE_X - 0.3, row_end
 
 # collectors, from the riser to every column that holds the bit
 for bit, y in collector_y.items():
     xs = [track_x(column, bit) for column in range(1, 9) if (column, bit) in track_top or column == riser_column[bit]]
     box("met1", min(xs) - 0.1, y - 0.165, max(xs) + 0.43, y + 0.165)
 
-# bypass chain: cnode | b3 | rc3 | b2 | rc2 | b1 | rc1 | b0 | drive
-for bit, lower, upper in ((3, "cnode", "rc3"), (2, "rc2", "rc3"), (1, "rc2", "rc1"), (0, "drive", "rc1")):
-    xg = cursor + 0.645
-    inverter(xg, drives_pbar=False)
-    x_end = switch(xg + 1.06, BYPASS[bit], LBUS, UBUS)
-    box("poly", xg + 0.335, NBAR[0], x_end - 0.32 + 0.075, NBAR[1])
-    box("poly", xg - 0.075, PBAR[0], x_end - 0.32 + 0.175, PBAR[1])
-    bus(lower, LBUS, xg + 0.915, x_end + 0.145)
-    bus(upper, UBUS, xg + 0.915, x_end + 0.145)
-    label("met2", f"rcode{bit}", xg, 0.2)
-    cursor = x_end + 0.145 + 0.27
-row_end = cursor - 0.27
-for level, left, right in buses.values():
-    box("met2", left, level[0], right, level[1])
-
-# wells, implants, taps and rails
-box("nwell", row_start - 0.6, NWELL_Y, row_end + 0.6, 17.45)
-box("nsdm", row_start - 0.5, NDIFF - 0.125, row_end + 0.5, NDIFF + MAX_WN + 0.125)
-box("psdm", row_start - 0.5, PDIFF - MAX_WP - 0.125, row_end + 0.5, PDIFF + 0.125)
-box("tap", 0.3, 0.15, row_end + 0.5, 0.65)
-box("psdm", 0.175, 0.025, row_end + 0.625, 0.775)
-box("tap", row_start - 0.3, 16.75, row_end + 0.3, 17.25)
-box("nsdm", row_start - 0.425, 16.625, row_end + 0.425, 17.375)
-for x in grid(0.3, row_end + 0.5, 0.17, 0.34):
-    square("licon", x, 0.4, 0.17)
-for x in grid(0.4, row_end + 0.4, 0.17, 0.36):
-    square("mcon", x, 0.4, 0.17)
-for x in grid(row_start - 0.3, row_end + 0.3, 0.17, 0.34):
-    square("licon", x, 17.0, 0.17)
-for x in grid(row_start - 0.2, row_end + 0.2, 0.17, 0.36):
-    square("mcon", x, 17.0, 0.17)
-box("li", 0.3, 0.23, row_end + 0.5, 0.57)
-box("li", row_start - 0.3, 16.83, row_end + 0.3, 17.17)
+box("nwell", row_start - 0.6, CC_ROW.nwell, row_end + 0.6, CC_ROW.top)
+box("nsdm", row_start - 0.5, CC_ROW.ndiff - 0.125, row_end + 0.5, CC_ROW.ndiff + CC_ROW.max_wn + 0.125)
+box("psdm", row_start - 0.5, CC_ROW.pdiff - CC_ROW.max_wp - 0.125, row_end + 0.5, CC_ROW.pdiff + 0.125)
+rails(CC_ROW, 0.3, row_end + 0.5, [(row_start - 0.3, row_end + 0.3)])
 box("met1", 0.1, 0.0, row_end + 0.5, 0.8)
-box("met1", row_start - 0.3, 16.6, row_end + 0.3, 17.4)
+box("met1", row_start - 0.3, CC_ROW.pdiff + 0.9, VDD_X + 0.4, CC_ROW.pdiff + 1.7)
 label("met1", "vss", 0.4, 0.4)
-label("met1", "vdd", row_start, 17.0)
+label("met1", "vdd", row_start, CC_ROW.pdiff + 1.3)
+
+# drive: up to met4 at the end of its bus, out to the right edge
+drive_y = sum(CC_ROW.lbus) / 2
+via_stack(row_end - 0.6, drive_y, "met2", "met4")
 
 # guard lines and ring to vss up the left edge
 box("met2", 0.1, 0.1, 0.7, ARRAY_Y + 6.44)
@@ -365,7 +391,117 @@ box("met2", 0.1, ARRAY_Y + 6.04, 2.5, ARRAY_Y + 6.44)
 square("via2", 2.1, ARRAY_Y + 6.24, 0.2)
 
 # ----------------------------------------------------------------------------
-# Rc: two columns of res_high_po units in series, up then down
+# Bypass row above the array: bit 3 at ctop on the left, bit 0 at vg on the right
+# ----------------------------------------------------------------------------
+
+# Every bit has its inverter and well-off pfet in a vdd well, then its own
+# well for the gate's pfet and the well tie, with an n-tap at each end. The
+# well's net stays on li, under the rails and the buses.
+#               lower    upper   tie side
+CHAIN = {3: ("ctop", "rc2", "rc2"),
+         2: ("rc1",  "rc2", "rc1"),
+         1: ("rc1",  "rc0", "rc0"),
+         0: ("vg",   "rc0", "vg")}
+row = RC_ROW
+cc_buses, buses = buses, {}
+cursor = bypass_x
+vdd_taps, well_taps, gate_ends = [], [], {}
+
+
+def well_tap(x):
+    """n-tap of a bit well; the one at the far end keeps the widest gate within LU.3's 15 um."""
+    box("tap", x - 0.205, row.pdiff - WELL_TIE[0], x + 0.205, row.pdiff)
+    box("nsdm", x - 0.33, row.pdiff - WELL_TIE[0] - 0.125, x + 0.33, row.pdiff + 0.125)
+    contacts(x, row.pdiff - WELL_TIE[0], row.pdiff, mcon=False)
+    well_taps.append(x)
+
+
+for bit in (3, 2, 1, 0):
+    xg = cursor + 1.825
+    lower, upper, tie = CHAIN[bit]
+    tie_level = row.lbus if tie == lower else row.ubus
+    y_in = inverter(row, xg, drives_pbar=False)
+
+    # rcode in on met2 along the foot, down the right ring column to the bottom edge
+    line_y, line_x = row.base + CODE_Y[bit], CODE_X + 0.55 * bit
+    box("met1", xg - 0.16, line_y - 0.16, xg + 0.16, y_in + 0.165)
+    square("via1", xg, line_y, 0.15)
+    box("met2", xg - 0.2, line_y - 0.17, line_x + 0.17, line_y + 0.17)
+    box("met2", line_x - 0.17, 0, line_x + 0.17, line_y + 0.17)
+    label("met2", f"rcode{bit}", line_x, 0.2)
+
+    # well-off pfet beside the inverter's pfet, gate on the inverter output
+    wp, lp = WELL_OFF
+    box("diff", xg - 1.645, row.pdiff - wp, xg - 0.645, row.pdiff)
+    contacts(xg - 1.5, row.pdiff - wp, row.pdiff, mcon=False)
+    y_gate = row.pdiff - wp - 0.45
+    box("poly", xg - 1.0 - lp / 2, y_gate, xg - 1.0 + lp / 2, row.pdiff + 0.13)
+    poly_contact(xg - 1.0, y_gate)
+    box("met1", xg - 1.16, y_gate - 0.165, xg + 0.645, y_gate + 0.165)
+    box("nwell", xg - 1.825, row.pdiff - 1.6, xg + 0.825, row.top)
+    vdd_taps.append((xg - 1.645, xg + 0.645))
+
+    # n-tap and well tie in the bit's own well
+    wt, lt = WELL_TIE
+    ntap_x, drain_x, source_x = xg + 2.48, xg + 3.1, xg + 3.74
+    well_tap(ntap_x)
+    box("diff", drain_x - 0.145, row.pdiff - wt, source_x + 0.145, row.pdiff)
+    contacts(drain_x, row.pdiff - wt, row.pdiff, mcon=False)
+    contacts(source_x, row.pdiff - wt, row.pdiff)
+    box("poly", drain_x + 0.32 - lt / 2, row.pdiff - wt - 0.13, drain_x + 0.32 + lt / 2, row.pbar[1])
+    box("met1", source_x - 0.145, tie_level[0], source_x + 0.145, row.pdiff)
+    for y in grid(*tie_level, 0.15, 0.8):
+        square("via1", source_x, y, 0.15)
+    bus(tie, tie_level, source_x - 0.145, source_x + 0.145)
+    well_y = row.pdiff - wt - 0.6
+    box("li", xg - 1.585, well_y - 0.15, drain_x + 0.085, well_y + 0.15)
+    for x in (xg - 1.5, ntap_x, drain_x):
+        box("li", x - 0.085, well_y - 0.15, x + 0.085, row.pdiff - 0.5)
+
+    # the gate, in the same well
+    x_end = switch(row, xg + 4.3, BYPASS[bit])
+    box("lvtn", drain_x + 0.32 - lt / 2 - 0.18, row.ndiff - 0.18, xg + 4.3, row.pdiff + 0.18)
+    box("poly", xg + 0.335, row.nbar[0], x_end - 0.32 + 0.075, row.nbar[1])
+    box("poly", xg - 0.075, row.pbar[0], x_end - 0.32 + 0.175, row.pbar[1])
+    well_tap(x_end + 0.62)
+    box("nwell", xg + 2.095, row.nwell, x_end + 1.005, row.pdiff + 0.18)
+    bus(lower, row.lbus, xg + 4.155, x_end + 0.145)
+    bus(upper, row.ubus, xg + 4.155, x_end + 0.145)
+    gate_ends[bit] = x_end
+    cursor = x_end + 1.005 + 1.27
+bypass_end = cursor - 1.27
+assert abs(gate_ends[0] - BYPASS_END) < 1e-6, gate_ends
+for level, left, right in buses.values():
+    box("met2", left, level[0], right, level[1])
+for level, left, right in cc_buses.values():
+    box("met2", left, level[0], right, level[1])
+
+# implants over the row, p open over the n-taps of the bit wells
+box("nsdm", bypass_x + 0.05, row.ndiff - 0.125, bypass_end - 0.05, row.ndiff + row.max_wn + 0.125)
+psdm = db.Region(db.DBox(bypass_x + 0.05, row.pdiff - row.max_wp - 0.125, bypass_end - 0.3,
+                         row.pdiff + 0.125).to_itype(layout.dbu))
+for x in well_taps:
+    psdm -= db.Region(db.DBox(x - 0.33, row.pdiff - 3, x + 0.33, row.pdiff + 1).to_itype(layout.dbu))
+top.shapes(index["psdm"]).insert(psdm)
+rails(row, bypass_x + 0.3, bypass_end - 0.2, vdd_taps)
+box("met1", bypass_x + 0.1, row.pdiff + 0.9, bypass_end, row.pdiff + 1.7)
+
+# vdd from the Cc row's rail, met4 across the bypass row
+box("met2", VDD_X - 0.3, CC_ROW.pdiff + 0.9, VDD_X + 0.3, row.base + 2.4)
+square("via1", VDD_X, CC_ROW.pdiff + 1.3, 0.15)
+via_stack(VDD_X, row.base + 2.0, "met2", "met4")
+box("met4", VDD_X - 0.4, row.base + 2.0, VDD_X + 0.4, row.pdiff + 1.3)
+via_stack(VDD_X, row.pdiff + 1.3, "met1", "met4")
+
+# ctop: from the mesh through the top ring to bit 3's lower bus
+strap_x = ring_gap(strap_column)
+ctop_y = sum(row.lbus) / 2
+box("met4", strap_x - 0.3, capm_origin(0, 8)[1] + CAP_SIDE / 2, strap_x + 0.3, ctop_y + 0.3)
+box("met4", min(strap_x, ctop_bus_x) - 0.3, ctop_y - 0.3, max(strap_x, ctop_bus_x) + 0.3, ctop_y + 0.3)
+via_stack(ctop_bus_x, ctop_y, "met2", "met4")
+
+# ----------------------------------------------------------------------------
+# Rc: column A down from ctop, column B up to vg
 # ----------------------------------------------------------------------------
 
 def resistor(x, y):
@@ -385,44 +521,60 @@ def resistor(x, y):
     box("met1", x + 0.02, body + RES_L - 0.025, x + RES_W - 0.02, body + RES_L + 2.02)
 
 
+RES_Y = RES_TOP - 7 * RES_PITCH - 2 * 2.08 - RES_L
 column_b = RES_X + RES_W + 0.5
-positions = [(RES_X, p) for p in range(8)] + [(column_b, p) for p in range(7, 0, -1)]
+positions = [(RES_X, p) for p in range(8)] + [(column_b, p) for p in range(7)]
 for x, p in positions:
     resistor(x, RES_Y + p * RES_PITCH)
 for x, p in positions:
     if (x, p + 1) in positions:
         box("met1", x + 0.02, RES_Y + p * RES_PITCH + 2.5, x + RES_W - 0.02, RES_Y + (p + 1) * RES_PITCH + 2.1)
-y_turn = RES_Y + 7 * RES_PITCH
-box("met1", RES_X + 1.0, y_turn + 2.8, column_b + 1.0, y_turn + 4.5)
-height = RES_Y + 7 * RES_PITCH + 2 * 2.08 + RES_L
-box("rpm", RES_X - 0.2, RES_Y - 0.2, column_b + RES_W + 0.2, height + 0.2)
-box("psdm", RES_X - 0.11, RES_Y - 0.11, column_b + RES_W + 0.11, height + 0.11)
-box("npc", RES_X - 0.095, RES_Y - 0.095, column_b + RES_W + 0.095, height + 0.095)
+box("met1", RES_X + 1.0, RES_Y + 0.2, column_b + 1.0, RES_Y + 1.9)
+box("rpm", RES_X - 0.2, RES_Y - 0.2, column_b + RES_W + 0.2, RES_TOP + 0.2)
+box("psdm", RES_X - 0.11, RES_Y - 0.11, column_b + RES_W + 0.11, RES_TOP + 0.11)
+box("npc", RES_X - 0.095, RES_Y - 0.095, column_b + RES_W + 0.095, RES_TOP + 0.095)
 
-# substrate tap beside the second column, to the vss rail
+# substrate tap beside column B, tied to both vss rails
 tap_x = column_b + RES_W + 0.9
-box("tap", tap_x - 0.205, RES_Y, tap_x + 0.205, height)
-box("psdm", tap_x - 0.33, RES_Y - 0.125, tap_x + 0.33, height + 0.125)
-contacts(tap_x, RES_Y, height)
-box("met1", tap_x - 0.145, 0.0, tap_x + 0.145, height)
+box("tap", tap_x - 0.205, RES_Y, tap_x + 0.205, RES_TOP)
+box("psdm", tap_x - 0.33, RES_Y - 0.125, tap_x + 0.33, RES_TOP + 0.125)
+contacts(tap_x, RES_Y, RES_TOP)
+box("met1", tap_x - 0.145, 0.0, tap_x + 0.145, row.base + 0.8)
 box("met1", row_end, 0.0, tap_x + 0.145, 0.8)
+box("met1", bypass_x, row.base, tap_x + 0.145, row.base + 0.8)
+box("met4", row_end - 1.0, drive_y - 0.4, tap_x + 0.145, drive_y + 0.4)
+label("met4", "drive", tap_x, drive_y)
 
-# taps of the segments down to the switch row: met4 over column A, met3 along the row
-joints = {"drive": (RES_Y + 1.0, 0), "rc1": (RES_Y + RES_PITCH - 0.14, 1), "rc2": (RES_Y + 3 * RES_PITCH - 0.14, 2),
-          "rc3": (RES_Y + 7 * RES_PITCH - 0.14, 3), "cnode": (RES_Y + RES_PITCH + 1.0, None)}
-runs = {"cnode": (3.3, 4.0), "rc2": (4.35, 5.05), "drive": (5.4, 6.1), "rc3": (9.1, 9.8), "rc1": (10.15, 10.85)}
-for name, (y_joint, slot) in joints.items():
-    x = RES_X + 0.7 + 1.35 * slot if slot is not None else column_b + 1.0
-    y_run = sum(runs[name]) / 2
-    via_stack(x, y_joint, "met1", "met4")
-    box("met4", x - 0.4, y_run - 0.35, x + 0.4, y_joint + 0.4)
-    via_stack(x, y_run, "met3", "met4")
-    target = min(x, buses[name][2] - 0.5)
-    box("met3", min(x, target) - 0.4, runs[name][0], x + 0.4, runs[name][1])
-    via_stack(target, y_run, "met2", "met3")
-box("met4", RES_X + 0.3, 1.5, RES_X + 1.1, 6.1)
-box("met4", RES_X + 0.3, 1.5, tap_x + 0.145, 2.3)
-label("met4", "drive", tap_x, 1.9)
+# ctop end: from the mesh's corner unit through the right ring
+corner_x, corner_y = capm_origin(8, 8)
+ctop_end = (RES_X + 0.6, RES_Y + 7 * RES_PITCH + 3.59)
+gap_y = corner_y + CAP_SIDE + (PITCH_Y - CAP_SIDE) / 2
+box("met4", corner_x + 4.5, corner_y + 4.9, corner_x + 5.1, gap_y + 0.3)
+box("met4", corner_x + 4.5, gap_y - 0.3, ctop_end[0] + 0.4, gap_y + 0.3)
+box("met4", ctop_end[0] - 0.4, gap_y - 0.3, ctop_end[0] + 0.4, ctop_end[1])
+via_stack(*ctop_end, "met1", "met4")
+
+# taps of the chain up to the bypass row: met4 up, met3 lanes along it
+joints = {"rc2": (RES_X + 3.0, RES_Y + 1.08), "rc1": (column_b + 1.0, RES_Y + 3 * RES_PITCH + 4.77),
+          "rc0": (column_b + 3.0, RES_Y + 5 * RES_PITCH + 4.77), "vg": (column_b + 5.0, RES_Y + 6 * RES_PITCH + 3.59)}
+for name, (x, y) in joints.items():
+    via_stack(x, y, "met1", "met4")
+    level, left, right = buses[name]
+    if name in LANE_Y:
+        lane = row.base + LANE_Y[name]
+        target = right - 0.5
+        box("met4", x - 0.4, y, x + 0.4, lane)
+        via_stack(x, lane, "met3", "met4")
+        box("met3", target - 0.3, lane - 0.3, x, lane + 0.3)
+        box("met3", target - 0.3, min(lane, sum(level) / 2), target + 0.3, max(lane, sum(level) / 2))
+        via_stack(target, sum(level) / 2, "met2", "met3")
+    else:
+        assert left + 0.4 < x < right - 0.4, name
+        box("met4", x - 0.4, y, x + 0.4, sum(level) / 2)
+        via_stack(x, sum(level) / 2, "met2", "met4")
+vg_x = joints["vg"][0]
+box("met4", vg_x - 0.4, joints["vg"][1], vg_x + 0.4, row.top)
+label("met4", "vg", vg_x, row.top - 0.3)
 
 # ----------------------------------------------------------------------------
 # Output
