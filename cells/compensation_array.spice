@@ -32,23 +32,41 @@ XMinvn_rcode3 rcode3_b rcode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XMinvp_rcode3 rcode3_b rcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
-* Rc: binary segments between the top plates and vg
+* Rc: binary segments on both sides of Cc
 * ----------------------------------------------------------------------------
 
-* Rc sits on the vg side of Cc, where its switches see vg's small swing
-* (vmain's +-3.5 steps) and not vcomp's 0.39 vdd. Every segment is built
-* from one 100 Ohm unit (res_high_po 5.73 um wide, body 0.51 um, the
-* shortest that Magic's P+ poly.1a allows, 98.5 Ohm at typical). A segment
-* is bypassed by a transmission gate while its bit is low. The segments run
-* from the MSB at ctop to the LSB at vg, so the widest gates, whose
-* capacitance an inner node multiplies by the resistance behind it, sit
-* next to vg.
+* Every segment is built from one 100 Ohm unit (res_high_po 5.73 um wide,
+* body 0.51 um, the shortest that Magic's P+ poly.1a allows, 98.5 Ohm at
+* typical) and is bypassed by a transmission gate while its bit is low.
 *
-* A bypass pfet's well is tied to its vg-side terminal while it conducts
+* A gate's resistance follows the level it passes, and a node's capacitance
+* counts in the branch times the resistance between it and the drive. Bits
+* 0 and 1 need the widest gates, so they sit next to the drive, where their
+* capacitance is driven by the DAC. Bits 2 and 3 sit between the top plates
+* and vg, where the level moves only by vmain's steps and their small gates
+* add little to vg's own capacitance.
+*
+* A bypass pfet's well is tied to one of its terminals while it conducts
 * and to vdd while it is open. Tied, the pfet has no body effect and the
-* gate's resistance stays within a few percent over vg's range at
-* slow_cold. Open, a tied well would hang the whole gate capacitance in
-* accumulation on the node, so the well goes back to vdd.
+* gate's resistance stays flat over the range. Open, a tied well would hang
+* the whole gate capacitance in accumulation on the node.
+
+* drive side
+* bit 0, 100 Ohm
+XRc0_0   drive   rc1     vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
+XMbyn0    drive   rcode0_b rc1     vss    sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ about 16 Ohm at typical
+XMbyp0    drive   rcode0   rc1     well0  sky130_fd_pr__pfet_01v8_lvt w=480  l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58   $ 8 x the nfet, so the gate's resistance is flat
+XMwtie0   well0   rcode0   drive   well0  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ well to the driven terminal while bypassing
+XMwoff0   well0   rcode0_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ well to vdd while open
+* bit 1, 200 Ohm
+XRc1_0   rc1     rs1_1   vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
+XRc1_1   rs1_1   cnode   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
+XMbyn1    rc1     rcode1_b cnode   vss    sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMbyp1    rc1     rcode1   cnode   well1  sky130_fd_pr__pfet_01v8_lvt w=240  l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XMwtie1   well1   rcode1   rc1     well1  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwoff1   well1   rcode1_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* vg side
 * bit 3, 800 Ohm
 XRc3_0   ctop    rs3_1   vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
 XRc3_1   rs3_1   rs3_2   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
@@ -57,63 +75,48 @@ XRc3_3   rs3_3   rs3_4   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
 XRc3_4   rs3_4   rs3_5   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
 XRc3_5   rs3_5   rs3_6   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
 XRc3_6   rs3_6   rs3_7   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
-XRc3_7   rs3_7   rc2     vss   sky130_fd_pr__res_high_po_5p73 l=0.51
-XMbyn3    ctop    rcode3_b rc2     vss    sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm at typical, a quarter of its segment
-XMbyp3    ctop    rcode3   rc2     well3  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 8 x the nfet: flat resistance over vg's range
-XMwtie3   well3   rcode3   rc2     well3  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ well to the vg side while bypassing
-XMwoff3   well3   rcode3_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ well to vdd while open
+XRc3_7   rs3_7   rc3     vss   sky130_fd_pr__res_high_po_5p73 l=0.51
+XMbyn3    ctop    rcode3_b rc3     vss    sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm at typical, a quarter of its segment
+XMbyp3    ctop    rcode3   rc3     well3  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMwtie3   well3   rcode3   rc3     well3  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwoff3   well3   rcode3_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bit 2, 400 Ohm
-XRc2_0   rc2     rs2_1   vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
+XRc2_0   rc3     rs2_1   vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
 XRc2_1   rs2_1   rs2_2   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
 XRc2_2   rs2_2   rs2_3   vss   sky130_fd_pr__res_high_po_5p73 l=0.51
-XRc2_3   rs2_3   rc1     vss   sky130_fd_pr__res_high_po_5p73 l=0.51
-XMbyn2    rc2     rcode2_b rc1     vss    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbyp2    rc2     rcode2   rc1     well2  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMwtie2   well2   rcode2   rc1     well2  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRc2_3   rs2_3   vg      vss   sky130_fd_pr__res_high_po_5p73 l=0.51
+XMbyn2    rc3     rcode2_b vg      vss    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbyp2    rc3     rcode2   vg      well2  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMwtie2   well2   rcode2   vg      well2  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMwoff2   well2   rcode2_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 1, 200 Ohm
-XRc1_0   rc1     rs1_1   vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
-XRc1_1   rs1_1   rc0     vss   sky130_fd_pr__res_high_po_5p73 l=0.51
-XMbyn1    rc1     rcode1_b rc0     vss    sky130_fd_pr__nfet_01v8_lvt w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbyp1    rc1     rcode1   rc0     well1  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMwtie1   well1   rcode1   rc0     well1  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwoff1   well1   rcode1_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 0, 100 Ohm
-XRc0_0   rc0     vg      vss   sky130_fd_pr__res_high_po_5p73 l=0.51   $ 100 Ohm unit
-XMbyn0    rc0     rcode0_b vg      vss    sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ about 25 Ohm at typical
-XMbyp0    rc0     rcode0   vg      well0  sky130_fd_pr__pfet_01v8_lvt w=320  l=0.35 ad=92.8 as=92.8 pd=640.58 ps=640.58
-XMwtie0   well0   rcode0   vg      well0  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwoff0   well0   rcode0_b vdd     vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Cc: binary bits of 60 fF MIM units, top plates on ctop
 * ----------------------------------------------------------------------------
 
-* Each bit's switch joins the drive to its bottom plates, so the switch
-* junctions and the bottom-plate load sit on the driven node. An off bit's
-* bottom plate floats behind its open switch and loads ctop only through
-* the switch junctions in series, where a plate tied to a supply would hang
-* the whole off capacitance on vg and raise the first stage's noise gain.
-* Switch width scales with the bit, so every bit sees the same switch time
-* constant, about 0.03 ns at typical and a few percent of Rc Cc at the top
-* of vcomp's range at slow_cold. The pfets are four times the nfets, which
-* keeps the gates conducting at vcomp's top level on a 1.62 V supply.
+* An off bit's bottom plate floats behind its open switch and loads ctop
+* only through the switch junctions in series, where a plate tied to a
+* supply would hang the whole off capacitance on vg and raise the first
+* stage's noise gain. Switch width scales with the bit, so every bit sees
+* the same switch time constant (about 0.03 ns at typical). Wider switches
+* add more junction capacitance on cnode than they take off the
+* resistance.
 * bit 0, 1 unit
 XCc0_0   ctop  cb0  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48   $ 60 fF unit, one instance a unit
-XMccn0    drive  ccode0   cb0  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ scaled with the bit
-XMccp0    drive  ccode0_b cb0  vdd   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMccn0    cnode  ccode0   cb0  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ scaled with the bit
+XMccp0    cnode  ccode0_b cb0  vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 1, 2 units
 XCc1_0   ctop  cb1  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc1_1   ctop  cb1  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XMccn1    drive  ccode1   cb1  vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMccp1    drive  ccode1_b cb1  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMccn1    cnode  ccode1   cb1  vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMccp1    cnode  ccode1_b cb1  vdd   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bit 2, 4 units
 XCc2_0   ctop  cb2  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc2_1   ctop  cb2  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc2_2   ctop  cb2  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc2_3   ctop  cb2  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XMccn2    drive  ccode2   cb2  vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMccp2    drive  ccode2_b cb2  vdd   sky130_fd_pr__pfet_01v8_lvt w=32   l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMccn2    cnode  ccode2   cb2  vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMccp2    cnode  ccode2_b cb2  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bit 3, 8 units
 XCc3_0   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc3_1   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -123,8 +126,8 @@ XCc3_4   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc3_5   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc3_6   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc3_7   ctop  cb3  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XMccn3    drive  ccode3   cb3  vss   sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMccp3    drive  ccode3_b cb3  vdd   sky130_fd_pr__pfet_01v8_lvt w=64   l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMccn3    cnode  ccode3   cb3  vss   sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMccp3    cnode  ccode3_b cb3  vdd   sky130_fd_pr__pfet_01v8_lvt w=32   l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * bit 4, 16 units
 XCc4_0   ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc4_1   ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -142,8 +145,8 @@ XCc4_12  ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc4_13  ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc4_14  ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc4_15  ctop  cb4  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XMccn4    drive  ccode4   cb4  vss   sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMccp4    drive  ccode4_b cb4  vdd   sky130_fd_pr__pfet_01v8_lvt w=128  l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMccn4    cnode  ccode4   cb4  vss   sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMccp4    cnode  ccode4_b cb4  vdd   sky130_fd_pr__pfet_01v8_lvt w=64   l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * bit 5, 32 units
 XCc5_0   ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc5_1   ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -177,8 +180,8 @@ XCc5_28  ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc5_29  ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc5_30  ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 XCc5_31  ctop  cb5  sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XMccn5    drive  ccode5   cb5  vss   sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMccp5    drive  ccode5_b cb5  vdd   sky130_fd_pr__pfet_01v8_lvt w=256  l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
+XMccn5    cnode  ccode5   cb5  vss   sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMccp5    cnode  ccode5_b cb5  vdd   sky130_fd_pr__pfet_01v8_lvt w=128  l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
 * ----------------------------------------------------------------------------
 * Dummy units of the drawn array, shorted
