@@ -13,16 +13,16 @@ import klayout.db as db
 
 # Each switch is a TG whose n and p halves share one finger count.
 #               w_n    l_n   w_p    l_p   fingers
-CC_SWITCH = [(2,     0.15, 8,     0.35, 1),     # bit 0
-             (4,     0.15, 16,    0.35, 2),
-             (8,     0.15, 32,    0.35, 4),
-             (16,    0.15, 64,    0.35, 8),
-             (32,    0.15, 128,   0.35, 16),
-             (64,    0.15, 256,   0.35, 32)]    # bit 5
-BYPASS    = [(40,    0.15, 320,   0.35, 40),    # Rc bit 0
-             (20,    0.15, 160,   0.35, 20),
-             (10,    0.15, 80,    0.35, 10),
-             (5,     0.15, 40,    0.35, 5)]     # Rc bit 3
+CC_SWITCH = [(2,     0.15, 4,     0.35, 1),     # bit 0
+             (4,     0.15, 8,     0.35, 1),
+             (8,     0.15, 16,    0.35, 2),
+             (16,    0.15, 32,    0.35, 4),
+             (32,    0.15, 64,    0.35, 8),
+             (64,    0.15, 128,   0.35, 16)]    # bit 5
+BYPASS    = [(60,    0.15, 480,   0.35, 30),    # Rc bit 0, drive side
+             (30,    0.15, 240,   0.35, 15),    # Rc bit 1, drive side
+             (10,    0.15, 80,    0.35, 10),    # Rc bit 2, vg side
+             (5,     0.15, 40,    0.35, 5)]     # Rc bit 3, vg side
 WELL_TIE  = (2,      0.35)                      # pfet_01v8_lvt in the bypass well
 WELL_OFF  = (0.84,   0.15)                      # pfet_01v8 in a vdd well
 INVERTER  = (0.42,   0.15, 0.84,  0.15)
@@ -56,18 +56,10 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 # ----------------------------------------------------------------------------
 
 PITCH_X, PITCH_Y = 7.24, 7.00       # the wider pitch makes room for the bottom-plate tab
-ARRAY_X, ARRAY_Y = 1.0, 18.6        # lower left capm of the dummy ring
 TRACK_SLOT = {5: 0, 3: 1, 1: 2, 0: 3, 2: 4, 4: 5}
-RES_X, RES_TOP = 73.0, 86.6         # left poly of column A, top of its last unit
 RES_PITCH = 4.94
-BYPASS_Y = 87.6                     # bypass row above the array
-BYPASS_END = 84.6                   # last finger of the bit 0 gate, over the vg end of Rc
-CODE_X = 67.4                       # rcode lines down under the right ring column
-VDD_X = 70.6
-
-# rcode lines at the foot of the bypass row: the lowest turns down first
-CODE_Y = {0: 1.2, 1: 1.75, 2: 2.3, 3: 2.85}
-LANE_Y = {"rc1": 5.8, "rc2": 6.9}
+RES_X = 75.0                        # left poly of column A, vg side
+VDD_X = 72.0                        # vdd riser beside the right ring column
 
 
 class Row:
@@ -85,8 +77,20 @@ class Row:
         self.top = self.pdiff + 1.75
 
 
-CC_ROW = Row(0.0, 4.5, 9.0, (3.2, 6.2), (9.0, 12.0))
-RC_ROW = Row(BYPASS_Y, 1.0, 8.0, (4.0, 5.2), (7.6, 8.8))
+# switch rows below and above the array
+DRIVE_ROW = Row(0.0, 4.0, 16.0, (2.0, 3.2), (8.6, 9.8))
+ARRAY_X, ARRAY_Y = 1.0, DRIVE_ROW.top + 1.15      # lower left capm of the dummy ring
+VG_ROW = Row(ARRAY_Y + 69.0, 1.0, 8.0, (4.0, 5.2), (7.6, 8.8))
+RES_TOP = VG_ROW.base - 1.0         # top of the vg-side Rc columns
+BYPASS_END = RES_X + RES_W + 5.87  # last finger of the bit 2 gate, over the vg end of Rc
+
+COLUMN_B = RES_X + RES_W + 0.5
+TAP_X = COLUMN_B + RES_W + 0.9      # substrate tap beside column B, vss down to the bottom rail
+
+# rcode lines of the top row at its foot, then down the right edge
+CODE_Y = {3: 2.3, 2: 2.85}
+CODE_X = {3: TAP_X + 0.75, 2: TAP_X + 1.3}
+CELL_RIGHT = CODE_X[2] + 0.17
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -235,8 +239,8 @@ def ring_gap(column):
     return capm_origin(column + 1, 0)[0] - (PITCH_X - CAP_SIDE) / 2
 
 
-# bypass row start: every bit takes 6.125 um before its gate and 2.275 um after it
-bypass_x = BYPASS_END - 0.64 * sum(size[4] for size in BYPASS) - 4 * 6.125 - 3 * 2.275
+# top row start: every bit takes 6.125 um before its gate and 2.275 um after it
+bypass_x = BYPASS_END - 0.64 * (BYPASS[2][4] + BYPASS[3][4]) - 2 * 6.125 - 2.275
 ctop_bus_x = bypass_x + 1.825 + 4.3 + 0.32 * BYPASS[3][4]
 strap_column = min(range(1, 8), key=lambda column: abs(ring_gap(column) - ctop_bus_x))
 
@@ -343,92 +347,22 @@ def placed(cursor, size, bit):
             return max(cursor, x + 0.33 - width), column
 
 
-# Cc row under the array: bit switches from drive to the bottom plates
-buses, riser_column = {}, {}
-cursor = row_start = 1.2
-for bit, size in enumerate(CC_SWITCH):
-    start, riser_column[bit] = placed(cursor, size, bit)
-    riser = track_x(riser_column[bit], bit)
-    xg = start + 0.645
-    y_in = inverter(CC_ROW, xg, drives_pbar=True)
-    box("met1", xg - 0.16, y_in - 0.2, xg + 0.16, y_in + 0.2)
-    square("via1", xg, y_in, 0.15)
-    box("met2", xg - 0.15, 0, xg + 0.15, y_in + 0.2)
-    x_end = switch(CC_ROW, xg + 1.06, size)
-    box("poly", xg - 0.075, CC_ROW.nbar[0], x_end - 0.32 + 0.075, CC_ROW.nbar[1])
-    box("poly", xg + 0.335, CC_ROW.pbar[0], x_end - 0.32 + 0.175, CC_ROW.pbar[1])
-    box("met2", start, CC_ROW.ubus[0], x_end + 0.145, CC_ROW.ubus[1])
-    bus("drive", CC_ROW.lbus, start, x_end + 0.145)
-    box("met2", riser, CC_ROW.ubus[1] - 0.5, riser + 0.33, collector_y[bit] + 0.165)
-    square("via1", riser + 0.165, collector_y[bit], 0.15)
-    label("met2", f"ccode{bit}", xg, 0.2)
-    cursor = x_end + 0.145 + 0.27
-row_end = cursor - 0.27
-assert row_end + 0.6 < CODE_X - 0.3, row_end
-
-# collectors, from the riser to every column that holds the bit
-for bit, y in collector_y.items():
-    xs = [track_x(column, bit) for column in range(1, 9) if (column, bit) in track_top or column == riser_column[bit]]
-    box("met1", min(xs) - 0.1, y - 0.165, max(xs) + 0.43, y + 0.165)
-
-box("nwell", row_start - 0.6, CC_ROW.nwell, row_end + 0.6, CC_ROW.top)
-box("nsdm", row_start - 0.5, CC_ROW.ndiff - 0.125, row_end + 0.5, CC_ROW.ndiff + CC_ROW.max_wn + 0.125)
-box("psdm", row_start - 0.5, CC_ROW.pdiff - CC_ROW.max_wp - 0.125, row_end + 0.5, CC_ROW.pdiff + 0.125)
-rails(CC_ROW, 0.3, row_end + 0.5, [(row_start - 0.3, row_end + 0.3)])
-box("met1", 0.1, 0.0, row_end + 0.5, 0.8)
-box("met1", row_start - 0.3, CC_ROW.pdiff + 0.9, VDD_X + 0.4, CC_ROW.pdiff + 1.7)
-label("met1", "vss", 0.4, 0.4)
-label("met1", "vdd", row_start, CC_ROW.pdiff + 1.3)
-
-# drive: up to met4 at the end of its bus, out to the right edge
-drive_y = sum(CC_ROW.lbus) / 2
-via_stack(row_end - 0.6, drive_y, "met2", "met4")
-
-# guard lines and ring to vss up the left edge
-box("met2", 0.1, 0.1, 0.7, ARRAY_Y + 6.44)
-square("via1", 0.4, 0.4, 0.15)
-box("met2", 0.1, ARRAY_Y + 6.04, 2.5, ARRAY_Y + 6.44)
-square("via2", 2.1, ARRAY_Y + 6.24, 0.2)
-
-# ----------------------------------------------------------------------------
-# Bypass row above the array: bit 3 at ctop on the left, bit 0 at vg on the right
-# ----------------------------------------------------------------------------
-
-# Every bit has its inverter and well-off pfet in a vdd well, then its own
-# well for the gate's pfet and the well tie, with an n-tap at each end. The
-# well's net stays on li, under the rails and the buses.
-#               lower    upper   tie side
-CHAIN = {3: ("ctop", "rc2", "rc2"),
-         2: ("rc1",  "rc2", "rc1"),
-         1: ("rc1",  "rc0", "rc0"),
-         0: ("vg",   "rc0", "vg")}
-row = RC_ROW
-cc_buses, buses = buses, {}
-cursor = bypass_x
-vdd_taps, well_taps, gate_ends = [], [], {}
-
-
-def well_tap(x):
+def well_tap(row, x, height):
     """n-tap of a bit well; the one at the far end keeps the widest gate within LU.3's 15 um."""
-    box("tap", x - 0.205, row.pdiff - WELL_TIE[0], x + 0.205, row.pdiff)
-    box("nsdm", x - 0.33, row.pdiff - WELL_TIE[0] - 0.125, x + 0.33, row.pdiff + 0.125)
-    contacts(x, row.pdiff - WELL_TIE[0], row.pdiff, mcon=False)
-    well_taps.append(x)
+    box("tap", x - 0.205, row.pdiff - height, x + 0.205, row.pdiff)
+    box("nsdm", x - 0.33, row.pdiff - height - 0.125, x + 0.33, row.pdiff + 0.125)
+    contacts(x, row.pdiff - height, row.pdiff, mcon=False)
+    well_taps.append((x, row.pdiff - height))
 
 
-for bit in (3, 2, 1, 0):
+def bypass_gate(row, cursor, bit, nets, line_y, tap_height):
+    """Inverter and well-off pfet in a vdd well, then the gate and its well tie in the bit's own well."""
     xg = cursor + 1.825
-    lower, upper, tie = CHAIN[bit]
+    lower, upper, tie = nets
     tie_level = row.lbus if tie == lower else row.ubus
     y_in = inverter(row, xg, drives_pbar=False)
-
-    # rcode in on met2 along the foot, down the right ring column to the bottom edge
-    line_y, line_x = row.base + CODE_Y[bit], CODE_X + 0.55 * bit
     box("met1", xg - 0.16, line_y - 0.16, xg + 0.16, y_in + 0.165)
     square("via1", xg, line_y, 0.15)
-    box("met2", xg - 0.2, line_y - 0.17, line_x + 0.17, line_y + 0.17)
-    box("met2", line_x - 0.17, 0, line_x + 0.17, line_y + 0.17)
-    label("met2", f"rcode{bit}", line_x, 0.2)
 
     # well-off pfet beside the inverter's pfet, gate on the inverter output
     wp, lp = WELL_OFF
@@ -444,7 +378,7 @@ for bit in (3, 2, 1, 0):
     # n-tap and well tie in the bit's own well
     wt, lt = WELL_TIE
     ntap_x, drain_x, source_x = xg + 2.48, xg + 3.1, xg + 3.74
-    well_tap(ntap_x)
+    well_tap(row, ntap_x, tap_height)
     box("diff", drain_x - 0.145, row.pdiff - wt, source_x + 0.145, row.pdiff)
     contacts(drain_x, row.pdiff - wt, row.pdiff, mcon=False)
     contacts(source_x, row.pdiff - wt, row.pdiff)
@@ -463,46 +397,30 @@ for bit in (3, 2, 1, 0):
     box("lvtn", drain_x + 0.32 - lt / 2 - 0.18, row.ndiff - 0.18, xg + 4.3, row.pdiff + 0.18)
     box("poly", xg + 0.335, row.nbar[0], x_end - 0.32 + 0.075, row.nbar[1])
     box("poly", xg - 0.075, row.pbar[0], x_end - 0.32 + 0.175, row.pbar[1])
-    well_tap(x_end + 0.62)
+    well_tap(row, x_end + 0.62, tap_height)
     box("nwell", xg + 2.095, row.nwell, x_end + 1.005, row.pdiff + 0.18)
     bus(lower, row.lbus, xg + 4.155, x_end + 0.145)
     bus(upper, row.ubus, xg + 4.155, x_end + 0.145)
-    gate_ends[bit] = x_end
-    cursor = x_end + 1.005 + 1.27
-bypass_end = cursor - 1.27
-assert abs(gate_ends[0] - BYPASS_END) < 1e-6, gate_ends
-for level, left, right in buses.values():
-    box("met2", left, level[0], right, level[1])
-for level, left, right in cc_buses.values():
-    box("met2", left, level[0], right, level[1])
+    return xg, x_end
 
-# implants over the row, p open over the n-taps of the bit wells
-box("nsdm", bypass_x + 0.05, row.ndiff - 0.125, bypass_end - 0.05, row.ndiff + row.max_wn + 0.125)
-psdm = db.Region(db.DBox(bypass_x + 0.05, row.pdiff - row.max_wp - 0.125, bypass_end - 0.3,
-                         row.pdiff + 0.125).to_itype(layout.dbu))
-for x in well_taps:
-    psdm -= db.Region(db.DBox(x - 0.33, row.pdiff - 3, x + 0.33, row.pdiff + 1).to_itype(layout.dbu))
-top.shapes(index["psdm"]).insert(psdm)
-rails(row, bypass_x + 0.3, bypass_end - 0.2, vdd_taps)
-box("met1", bypass_x + 0.1, row.pdiff + 0.9, bypass_end, row.pdiff + 1.7)
 
-# vdd from the Cc row's rail, met4 across the bypass row
-box("met2", VDD_X - 0.3, CC_ROW.pdiff + 0.9, VDD_X + 0.3, row.base + 2.4)
-square("via1", VDD_X, CC_ROW.pdiff + 1.3, 0.15)
-via_stack(VDD_X, row.base + 2.0, "met2", "met4")
-box("met4", VDD_X - 0.4, row.base + 2.0, VDD_X + 0.4, row.pdiff + 1.3)
-via_stack(VDD_X, row.pdiff + 1.3, "met1", "met4")
+def implants(row, left, right, keep_out=()):
+    """n and p select over the row, p open over the n-taps of the bit wells and both open over keep_out."""
+    nsdm = db.Region(db.DBox(left, row.ndiff - 0.125, right, row.ndiff + row.max_wn + 0.125).to_itype(layout.dbu))
+    psdm = db.Region(db.DBox(left, row.pdiff - row.max_wp - 0.125, right, row.pdiff + 0.125).to_itype(layout.dbu))
+    for x, bottom in well_taps:
+        psdm -= db.Region(db.DBox(x - 0.33, min(bottom - 1, row.pdiff - row.max_wp - 1), x + 0.33,
+                                  row.pdiff + 1).to_itype(layout.dbu))
+    for x1, x2 in keep_out:
+        hole = db.Region(db.DBox(x1, row.base, x2, row.top).to_itype(layout.dbu))
+        nsdm -= hole
+        psdm -= hole
+    # an opening drops the slivers left between the holes
+    for region in (nsdm, psdm):
+        region.size(-190).size(190)
+    top.shapes(index["nsdm"]).insert(nsdm)
+    top.shapes(index["psdm"]).insert(psdm)
 
-# ctop: from the mesh through the top ring to bit 3's lower bus
-strap_x = ring_gap(strap_column)
-ctop_y = sum(row.lbus) / 2
-box("met4", strap_x - 0.3, capm_origin(0, 8)[1] + CAP_SIDE / 2, strap_x + 0.3, ctop_y + 0.3)
-box("met4", min(strap_x, ctop_bus_x) - 0.3, ctop_y - 0.3, max(strap_x, ctop_bus_x) + 0.3, ctop_y + 0.3)
-via_stack(ctop_bus_x, ctop_y, "met2", "met4")
-
-# ----------------------------------------------------------------------------
-# Rc: column A down from ctop, column B up to vg
-# ----------------------------------------------------------------------------
 
 def resistor(x, y):
     body = y + 2.08
@@ -521,57 +439,183 @@ def resistor(x, y):
     box("met1", x + 0.02, body + RES_L - 0.025, x + RES_W - 0.02, body + RES_L + 2.02)
 
 
-RES_Y = RES_TOP - 7 * RES_PITCH - 2 * 2.08 - RES_L
-column_b = RES_X + RES_W + 0.5
-positions = [(RES_X, p) for p in range(8)] + [(column_b, p) for p in range(7)]
-for x, p in positions:
-    resistor(x, RES_Y + p * RES_PITCH)
-for x, p in positions:
-    if (x, p + 1) in positions:
-        box("met1", x + 0.02, RES_Y + p * RES_PITCH + 2.5, x + RES_W - 0.02, RES_Y + (p + 1) * RES_PITCH + 2.1)
-box("met1", RES_X + 1.0, RES_Y + 0.2, column_b + 1.0, RES_Y + 1.9)
-box("rpm", RES_X - 0.2, RES_Y - 0.2, column_b + RES_W + 0.2, RES_TOP + 0.2)
-box("psdm", RES_X - 0.11, RES_Y - 0.11, column_b + RES_W + 0.11, RES_TOP + 0.11)
-box("npc", RES_X - 0.095, RES_Y - 0.095, column_b + RES_W + 0.095, RES_TOP + 0.095)
+def resistor_column(x, y, count):
+    """count units in series, bottom to top; returns the top of the last unit."""
+    for unit in range(count):
+        resistor(x, y + unit * RES_PITCH)
+        if unit:
+            box("met1", x + 0.02, y + (unit - 1) * RES_PITCH + 2.5, x + RES_W - 0.02, y + unit * RES_PITCH + 2.1)
+    return y + (count - 1) * RES_PITCH + 2 * 2.08 + RES_L
+
+
+def resistor_implants(x1, y1, x2, y2):
+    box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+
+
+# ----------------------------------------------------------------------------
+# Bottom row: Cc switches from cnode, then the drive-side Rc up to the drive pin
+# ----------------------------------------------------------------------------
+
+row = DRIVE_ROW
+buses, riser_column = {}, {}
+vdd_taps, well_taps = [], []
+cursor = row_start = 1.2
+
+# the order that packs every switch under a track of its own bit
+for bit in (5, 3, 2, 1, 0, 4):
+    size = CC_SWITCH[bit]
+    start, riser_column[bit] = placed(cursor, size, bit)
+    riser = track_x(riser_column[bit], bit)
+    xg = start + 0.645
+    y_in = inverter(row, xg, drives_pbar=True)
+    box("met1", xg - 0.16, y_in - 0.2, xg + 0.16, y_in + 0.2)
+    square("via1", xg, y_in, 0.15)
+    box("met2", xg - 0.15, 0, xg + 0.15, y_in + 0.2)
+    x_end = switch(row, xg + 1.06, size)
+    box("poly", xg - 0.075, row.nbar[0], x_end - 0.32 + 0.075, row.nbar[1])
+    box("poly", xg + 0.335, row.pbar[0], x_end - 0.32 + 0.175, row.pbar[1])
+    box("met2", start, row.ubus[0], x_end + 0.145, row.ubus[1])
+    bus("cnode", row.lbus, start, x_end + 0.145)
+    box("met2", riser, row.ubus[1] - 0.5, riser + 0.33, collector_y[bit] + 0.165)
+    square("via1", riser + 0.165, collector_y[bit], 0.15)
+    label("met2", f"ccode{bit}", xg, 0.2)
+    cursor = x_end + 0.145 + 0.27
+cc_end = cursor - 0.27
+box("nwell", row_start - 0.6, row.nwell, cc_end + 0.8, row.top)
+vdd_taps.append((row_start - 0.3, cc_end + 0.3))
+
+# collectors, from the riser to every column that holds the bit
+for bit, y in collector_y.items():
+    xs = [track_x(column, bit) for column in range(1, 9) if (column, bit) in track_top or column == riser_column[bit]]
+    box("met1", min(xs) - 0.1, y - 0.165, max(xs) + 0.43, y + 0.165)
+
+# The three drive-side Rc units stand in the row between the two gates with
+# cnode at their foot, so cnode never leaves the bus of the Cc switches.
+xg, gate_end = bypass_gate(row, cc_end + 0.8, 1, ("cnode", "rc1", "rc1"), row.base + 1.2, row.max_wp - 0.2)
+rcode_pins = {1: xg}
+res_x = gate_end + 2.005
+res_y = row.base + 1.4
+res_top = resistor_column(res_x, res_y, 3)
+resistor_implants(res_x, res_y, res_x + RES_W, res_top)
+xg, gate_end = bypass_gate(row, res_x + RES_W + 1.0, 0, ("drive", "rc1", "drive"), row.base + 1.2, row.max_wp - 0.2)
+rcode_pins[0] = xg
+row_end = gate_end + 1.005
+for bit, x in rcode_pins.items():
+    box("met2", x - 0.15, 0, x + 0.15, row.base + 1.4)
+    label("met2", f"rcode{bit}", x, 0.2)
+
+# Rc joints on the buses, drive by met3 from the top unit
+lbus_y = sum(row.lbus) / 2
+bus("cnode", row.lbus, res_x, res_x + 3.0)
+for x in (res_x + 0.5, res_x + 1.3, res_x + 2.1):
+    square("via1", x, lbus_y, 0.15)
+    square("via1", x + 0.4, sum(row.ubus) / 2, 0.15)
+bus("drive", row.lbus, res_x + 3.9, res_x + 5.0)
+drive_tap = (res_x + 4.6, res_top - 1.04)
+via_stack(*drive_tap, "met1", "met3")
+via_stack(drive_tap[0], lbus_y, "met2", "met3")
+box("met3", drive_tap[0] - 0.3, lbus_y, drive_tap[0] + 0.3, drive_tap[1])
+for level, left, right in buses.values():
+    box("met2", left, level[0], right, level[1])
+
+implants(row, row_start - 0.5, row_end - 0.05, [(res_x - 0.9, res_x + RES_W + 0.9)])
+rails(row, 0.3, row_end - 0.2, vdd_taps)
+box("met1", 0.1, 0.0, TAP_X + 0.145, 0.8)
+box("met1", row_start - 0.3, row.pdiff + 0.9, row_end, row.pdiff + 1.7)
+label("met1", "vss", 0.4, 0.4)
+label("met1", "vdd", row_start, row.pdiff + 1.3)
+assert row_end + 0.3 < TAP_X - 0.145, row_end
+
+# drive: up to met4 at the end of bit 0's bus, out to the right edge
+drive_x = gate_end - 0.6
+via_stack(drive_x, lbus_y, "met2", "met4")
+box("met4", drive_x - 0.4, lbus_y - 0.4, CELL_RIGHT, lbus_y + 0.4)
+label("met4", "drive", CELL_RIGHT - 0.4, lbus_y)
+
+# guard lines and ring to vss up the left edge
+box("met2", 0.1, 0.1, 0.7, ARRAY_Y + 6.44)
+square("via1", 0.4, 0.4, 0.15)
+box("met2", 0.1, ARRAY_Y + 6.04, 2.5, ARRAY_Y + 6.44)
+square("via2", 2.1, ARRAY_Y + 6.24, 0.2)
+
+# ----------------------------------------------------------------------------
+# Top row: bit 3 at ctop, bit 2 at vg over the end of Rc
+# ----------------------------------------------------------------------------
+
+row = VG_ROW
+buses, vdd_taps, well_taps = {}, [], []
+cursor = bypass_x
+for bit, nets in ((3, ("ctop", "rc3", "rc3")), (2, ("vg", "rc3", "vg"))):
+    line_y = row.base + CODE_Y[bit]
+    xg, gate_end = bypass_gate(row, cursor, bit, nets, line_y, WELL_TIE[0])
+
+    # rcode in on met2 along the foot, down the right edge
+    box("met2", xg - 0.2, line_y - 0.17, CODE_X[bit] + 0.17, line_y + 0.17)
+    box("met2", CODE_X[bit] - 0.17, 0, CODE_X[bit] + 0.17, line_y + 0.17)
+    label("met2", f"rcode{bit}", CODE_X[bit], 0.2)
+    cursor = gate_end + 1.005 + 1.27
+bypass_end = cursor - 1.27
+assert abs(gate_end - BYPASS_END) < 1e-6, gate_end
+for level, left, right in buses.values():
+    box("met2", left, level[0], right, level[1])
+
+implants(row, bypass_x + 0.05, bypass_end - 0.05)
+rails(row, bypass_x + 0.3, bypass_end - 0.2, vdd_taps)
+box("met1", bypass_x + 0.1, row.pdiff + 0.9, bypass_end, row.pdiff + 1.7)
+
+# vdd from the bottom row's rail, met4 across the top row
+box("met2", VDD_X - 0.3, DRIVE_ROW.pdiff + 0.9, VDD_X + 0.3, row.base + 1.7)
+square("via1", VDD_X, DRIVE_ROW.pdiff + 1.3, 0.15)
+via_stack(VDD_X, row.base + 1.3, "met2", "met4")
+box("met4", VDD_X - 0.4, row.base + 1.3, VDD_X + 0.4, row.pdiff + 1.3)
+via_stack(VDD_X, row.pdiff + 1.3, "met1", "met4")
+
+# ctop: from the mesh through the top ring to bit 3's lower bus
+strap_x = ring_gap(strap_column)
+ctop_y = sum(row.lbus) / 2
+assert ctop_bus_x + 1.0 < VDD_X - 0.4, ctop_bus_x
+box("met4", strap_x - 0.3, capm_origin(0, 8)[1] + CAP_SIDE / 2, strap_x + 0.3, ctop_y + 0.3)
+box("met4", min(strap_x, ctop_bus_x) - 0.3, ctop_y - 0.3, max(strap_x, ctop_bus_x) + 0.3, ctop_y + 0.3)
+via_stack(ctop_bus_x, ctop_y, "met2", "met4")
+
+# ----------------------------------------------------------------------------
+# vg-side Rc: column A down from ctop, column B up through rc3 to vg
+# ----------------------------------------------------------------------------
+
+RES_Y = RES_TOP - 5 * RES_PITCH - 2 * 2.08 - RES_L
+resistor_column(RES_X, RES_Y, 6)
+resistor_column(COLUMN_B, RES_Y, 6)
+box("met1", RES_X + 1.0, RES_Y + 0.2, COLUMN_B + 1.0, RES_Y + 1.9)
+resistor_implants(RES_X, RES_Y, COLUMN_B + RES_W, RES_TOP)
 
 # substrate tap beside column B, tied to both vss rails
-tap_x = column_b + RES_W + 0.9
-box("tap", tap_x - 0.205, RES_Y, tap_x + 0.205, RES_TOP)
-box("psdm", tap_x - 0.33, RES_Y - 0.125, tap_x + 0.33, RES_TOP + 0.125)
-contacts(tap_x, RES_Y, RES_TOP)
-box("met1", tap_x - 0.145, 0.0, tap_x + 0.145, row.base + 0.8)
-box("met1", row_end, 0.0, tap_x + 0.145, 0.8)
-box("met1", bypass_x, row.base, tap_x + 0.145, row.base + 0.8)
-box("met4", row_end - 1.0, drive_y - 0.4, tap_x + 0.145, drive_y + 0.4)
-label("met4", "drive", tap_x, drive_y)
+box("tap", TAP_X - 0.205, RES_Y, TAP_X + 0.205, RES_TOP)
+box("psdm", TAP_X - 0.33, RES_Y - 0.125, TAP_X + 0.33, RES_TOP + 0.125)
+contacts(TAP_X, RES_Y, RES_TOP)
+box("met1", TAP_X - 0.145, 0.0, TAP_X + 0.145, row.base + 0.8)
+box("met1", bypass_x, row.base, TAP_X + 0.145, row.base + 0.8)
 
 # ctop end: from the mesh's corner unit through the right ring
 corner_x, corner_y = capm_origin(8, 8)
-ctop_end = (RES_X + 0.6, RES_Y + 7 * RES_PITCH + 3.59)
+ctop_end = (RES_X + 0.6, RES_Y + 5 * RES_PITCH + 3.59)
 gap_y = corner_y + CAP_SIDE + (PITCH_Y - CAP_SIDE) / 2
 box("met4", corner_x + 4.5, corner_y + 4.9, corner_x + 5.1, gap_y + 0.3)
 box("met4", corner_x + 4.5, gap_y - 0.3, ctop_end[0] + 0.4, gap_y + 0.3)
 box("met4", ctop_end[0] - 0.4, gap_y - 0.3, ctop_end[0] + 0.4, ctop_end[1])
 via_stack(*ctop_end, "met1", "met4")
 
-# taps of the chain up to the bypass row: met4 up, met3 lanes along it
-joints = {"rc2": (RES_X + 3.0, RES_Y + 1.08), "rc1": (column_b + 1.0, RES_Y + 3 * RES_PITCH + 4.77),
-          "rc0": (column_b + 3.0, RES_Y + 5 * RES_PITCH + 4.77), "vg": (column_b + 5.0, RES_Y + 6 * RES_PITCH + 3.59)}
+# rc3 and vg up to the top row in met4
+joints = {"rc3": (COLUMN_B + 1.0, RES_Y + RES_PITCH + 4.77), "vg": (COLUMN_B + 5.0, RES_Y + 5 * RES_PITCH + 3.59)}
 for name, (x, y) in joints.items():
-    via_stack(x, y, "met1", "met4")
     level, left, right = buses[name]
-    if name in LANE_Y:
-        lane = row.base + LANE_Y[name]
-        target = right - 0.5
-        box("met4", x - 0.4, y, x + 0.4, lane)
-        via_stack(x, lane, "met3", "met4")
-        box("met3", target - 0.3, lane - 0.3, x, lane + 0.3)
-        box("met3", target - 0.3, min(lane, sum(level) / 2), target + 0.3, max(lane, sum(level) / 2))
-        via_stack(target, sum(level) / 2, "met2", "met3")
-    else:
-        assert left + 0.4 < x < right - 0.4, name
-        box("met4", x - 0.4, y, x + 0.4, sum(level) / 2)
-        via_stack(x, sum(level) / 2, "met2", "met4")
+    assert left + 0.4 < x < right - 0.4, name
+    via_stack(x, y, "met1", "met4")
+    box("met4", x - 0.4, y, x + 0.4, sum(level) / 2)
+    via_stack(x, sum(level) / 2, "met2", "met4")
 vg_x = joints["vg"][0]
 box("met4", vg_x - 0.4, joints["vg"][1], vg_x + 0.4, row.top)
 label("met4", "vg", vg_x, row.top - 0.3)
