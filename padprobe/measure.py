@@ -323,6 +323,32 @@ def band_peak_db(codes, fs, f_tone, f_low, f_high):
     return float(10 * math.log10(band.max() / median))
 
 
+def harmonic_bin(count, tone_bin, order):
+    """Bin of a tone's harmonic in a record of count samples, folded about fs/2."""
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or order < 2:
+        raise MeasureError(f"harmonic order {order!r} is not a whole number from 2 up")
+    index = order * tone_bin % count
+    return min(index, count - index)
+
+
+def harmonic_dbc(codes, fs, f_tone, order):
+    """A coherent tone's harmonic of the given order against the tone, in dBc.
+
+    A harmonic above fs/2 is read at its alias. One that lands on DC, fs/2 or
+    the tone's own bin can't be told apart from them and is refused.
+    """
+    _, power, index = _spectrum(codes, fs, f_tone)
+    count = len(codes)
+    harmonic = harmonic_bin(count, index, order)
+    if harmonic == 0 or 2 * harmonic == count or harmonic == index:
+        raise MeasureError(f"harmonic {order} of bin {index} falls on bin {harmonic} of {count}")
+    if power[index] <= 10 * np.median(power[1:]):
+        raise MeasureError("the record holds nothing at the tone's bin above the noise")
+    if power[harmonic] <= 0:
+        raise MeasureError(f"the record holds nothing at harmonic {order}'s bin")
+    return float(10 * math.log10(power[harmonic] / power[index]))
+
+
 def tone_dbfs(codes, fs, f_tone, full_scale=3.5):
     """A coherent tone's amplitude against the full-scale amplitude in codes, in dB."""
     if full_scale <= 0:

@@ -367,6 +367,74 @@ def test_band_peak_finds_a_spur():
 
 
 # ----------------------------------------------------------------------------
+# Harmonics
+# ----------------------------------------------------------------------------
+
+def tone_with_harmonic(tone_bin, harmonic_bin, ratio, count=N):
+    n = np.arange(count)
+    tone = 2.0 * np.sin(2 * np.pi * tone_bin * n / count + 0.3)
+    harmonic = 2.0 * ratio * np.sin(2 * np.pi * harmonic_bin * n / count + 1.1)
+    return 3.5 + tone + harmonic
+
+
+def test_harmonic_dbc_known_second():
+    # a second harmonic at a tenth of the tone's amplitude is -20 dBc
+    codes = tone_with_harmonic(21, 42, 0.1)
+    assert measure.harmonic_dbc(codes, FS, F_TONE, 2) == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_harmonic_dbc_reads_only_its_own_bin():
+    codes = tone_with_harmonic(21, 63, 0.01)
+    assert measure.harmonic_dbc(codes, FS, F_TONE, 3) == pytest.approx(-40.0, abs=1e-6)
+    assert measure.harmonic_dbc(codes, FS, F_TONE, 2) < -200
+
+
+def test_harmonic_dbc_folds_above_half_the_clock():
+    # bin 201 of 512: H2 at 402 aliases to 110, H3 at 603 wraps to 91
+    tone = 201 * FS / N
+    assert measure.harmonic_bin(N, 201, 2) == 110
+    assert measure.harmonic_bin(N, 201, 3) == 91
+    codes = tone_with_harmonic(201, 110, 0.05)
+    assert measure.harmonic_dbc(codes, FS, tone, 2) == pytest.approx(20 * math.log10(0.05), abs=1e-6)
+
+
+def test_harmonic_dbc_on_a_longer_record():
+    count = 1024
+    codes = tone_with_harmonic(43, 129, 0.02, count)
+    assert measure.harmonic_dbc(codes, FS, 43 * FS / count, 3) == pytest.approx(20 * math.log10(0.02), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1, 2.5, "2", True])
+def test_harmonic_dbc_bad_order_fails(order):
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(tone_with_harmonic(21, 42, 0.1), FS, F_TONE, order)
+
+
+def test_harmonic_dbc_missing_or_garbled_record_fails():
+    codes = tone_with_harmonic(21, 42, 0.1)
+    codes[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(codes, FS, F_TONE, 2)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc([], FS, F_TONE, 2)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(["x"] * N, FS, F_TONE, 2)
+    with pytest.raises(MeasureError, match="whole bin"):
+        measure.harmonic_dbc(tone_with_harmonic(21, 42, 0.1), FS, 5e6, 2)
+
+
+def test_harmonic_dbc_without_tone_or_on_dc_fails():
+    with pytest.raises(MeasureError, match="nothing at the tone"):
+        measure.harmonic_dbc(np.full(N, 3.0) + 0.1 * np.sin(2 * np.pi * 42 * np.arange(N) / N), FS, F_TONE, 2)
+    # bin 128 of 512: H2 lands on fs/2, H4 on DC
+    tone = 128 * FS / N
+    with pytest.raises(MeasureError, match="falls on"):
+        measure.harmonic_dbc(tone_with_harmonic(128, 3, 0.1), FS, tone, 2)
+    with pytest.raises(MeasureError, match="falls on"):
+        measure.harmonic_dbc(tone_with_harmonic(128, 3, 0.1), FS, tone, 4)
+
+
+# ----------------------------------------------------------------------------
 # Spur level and overload recovery
 # ----------------------------------------------------------------------------
 
