@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from padprobe import capacitance_trim as trim  # noqa: E402
 from padprobe.measure import MeasureError  # noqa: E402
+from benches.post.channel_tone import record_settings  # noqa: E402
 
 WATER = {"cs_elem": "2p", "cm_elem": "731f", "lm_elem": "1.6m", "rm_elem": "9.44k"}
 OFFSETS = ("ccoffset", "rcoffset")
@@ -217,6 +218,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     element = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in WATER.items()}
     offsets = {name: code_offset(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
+    record = record_settings()
 
     # Cc one code under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])
@@ -230,10 +232,11 @@ def main():
     print(f"cs_over_cc = {cs / c_trim:.4f}")
     print(f"rc_product_ns = {1e9 * product:.4f}")
 
-    # the trim and the element go last, so they win over the deck's defaults
+    # the trim, the element and the record go last, so they win over the deck's defaults
     body = inline(deck)
     settings = [f".param cc_code = {cc}", f".param rc_code = {rc}"]
     settings += [f".param {name} = {value}" for name, value in element.items()]
+    settings += [f".param {name} = {value}" for name, value in zip(("ncycles", "tone_bin", "tone_dbfs"), record)]
     text = re.sub(r"^\.end\s*$", "\n".join(settings) + "\n.end", body, count=1, flags=re.M)
     if text == body:
         raise MeasureError(f"{deck} has no .end line")

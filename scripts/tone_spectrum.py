@@ -13,12 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.post.channel_tone import CYCLES, FCLK, SETTLE, TONE
 from padprobe import measure
-
-FCLK = 120e6
-CYCLES = 512
-SETTLE = 240
-TONE = 21 * FCLK / CYCLES
 
 
 def netlist_kind(folder):

@@ -5,15 +5,18 @@
 * The including deck supplies vdd_bias, vdd_first, vdd_integ, vdd_quant,
 * vdd_dac, en and the echo source (node echo), and sets tstop. The trim
 * codes and the element are parameters, which benches/channel.py sets from
-* its trim at each corner.
+* its trim at each corner, as it sets the record length, the tone's bin and
+* its level from the run's --at values.
 
-.param fclk    = 120meg
-.param ncycles = 512
-.param nsettle = 240
-.param ftone   = {21 * fclk / ncycles}
-.param step    = {vdd / 36}
-.param aecho   = {3.5 * step * pwr(10, -3 / 20)}
-.param tsettle = {nsettle / fclk}
+.param fclk      = 120meg
+.param ncycles   = 512
+.param nsettle   = 240
+.param tone_bin  = 21
+.param tone_dbfs = -3
+.param ftone     = {tone_bin * fclk / ncycles}
+.param step      = {vdd / 36}
+.param aecho     = {3.5 * step * pwr(10, tone_dbfs / 20)}
+.param tsettle   = {nsettle / fclk}
 
 * water fit, Cc and Rc at their design codes
 .param cs_elem = 2p

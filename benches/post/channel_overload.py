@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.post.channel_tone import FCLK, SETTLE, TONE
+from benches.post.channel_tone import FCLK, SETTLE, record_settings
 from padprobe import measure
 
 # idle cycles before the burst, as nidle in benches/channel_overload.sp
@@ -16,10 +16,11 @@ IDLE = 80
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    cycles, tone_bin, _ = record_settings()
     period = 1 / FCLK
     time, bit_sum, v2 = measure.read_columns(folder / "overload_bits.txt", 3)
     burst_start = (SETTLE + IDLE) * period
-    burst_end = burst_start + 3 / TONE
+    burst_end = burst_start + 3 * cycles / (tone_bin * FCLK)
 
     # idle codes before the burst set what counts as normal
     idle = measure.sample_codes(time, bit_sum, SETTLE * period + 0.9 * period, period, IDLE)

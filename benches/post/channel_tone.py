@@ -2,32 +2,83 @@
 # channel_tone.py  Tone figures of the transistor-level channel
 # ----------------------------------------------------------------------------
 
+import math
 import os
 from pathlib import Path
 
 from padprobe import measure
 
-FCLK = 120e6
-CYCLES = 512
-SETTLE = 240
-TONE = 21 * FCLK / CYCLES
-BAND = (3e6, 7e6)
-SUPPLIES = ("bias", "first", "integ", "quant", "dac")
-ENABLE = 100.5e-9
+FCLK      = 120e6
+CYCLES    = 512
+SETTLE    = 240
+TONE_BIN  = 21
+TONE_DBFS = -3
+TONE      = TONE_BIN * FCLK / CYCLES
+BAND      = (3e6, 7e6)
+SUPPLIES  = ("bias", "first", "integ", "quant", "dac")
+ENABLE    = 100.5e-9
 
 
-def tone_figures(time, bit_sum, start, vdd):
-    """SQNR, gain and code statistics of the record that starts at start."""
+# ----------------------------------------------------------------------------
+# Record settings
+# ----------------------------------------------------------------------------
+
+def _setting(environ, name, default, whole):
+    text = environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} = {text!r} is not finite")
+    if whole:
+        if not value.is_integer():
+            raise measure.MeasureError(f"{name} = {text!r} is not a whole number")
+        return int(value)
+    return value
+
+
+def record_settings(environ=os.environ):
+    """Record length in cycles, tone bin and tone level in dBFS, from a run's --at values.
+
+    The channel script writes the same values into the deck, so the post
+    reads the record that was simulated.
+    """
+    cycles = _setting(environ, "ncycles", CYCLES, True)
+    tone_bin = _setting(environ, "tone_bin", TONE_BIN, True)
+    level = _setting(environ, "tone_dbfs", TONE_DBFS, False)
+    if cycles < 64:
+        raise measure.MeasureError(f"a record of {cycles} cycles is too short")
+    if not 0 < tone_bin < cycles / 2 or math.gcd(tone_bin, cycles) != 1:
+        raise measure.MeasureError(f"bin {tone_bin} is no coherent tone in {cycles} cycles")
+    if not BAND[0] < tone_bin * FCLK / cycles < BAND[1]:
+        raise measure.MeasureError(f"bin {tone_bin} of {cycles} lies outside the band")
+    if level > 0:
+        raise measure.MeasureError(f"a tone at {level:g} dBFS is above full scale")
+    return cycles, tone_bin, level
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def tone_figures(time, bit_sum, start, vdd, cycles=CYCLES, tone_bin=TONE_BIN, level=TONE_DBFS):
+    """SQNR, gain, harmonics and code statistics of the record that starts at start."""
     period = 1 / FCLK
+    tone = tone_bin * FCLK / cycles
     step = vdd / 36
-    echo = 3.5 * step * 10 ** (-3 / 20)
+    echo = 3.5 * step * 10 ** (level / 20)
 
     # sampled just before the next rising edge, after the latch has settled
-    codes = measure.sample_codes(time, bit_sum, start + 0.9 * period, period, CYCLES)
+    codes = measure.sample_codes(time, bit_sum, start + 0.9 * period, period, cycles)
     return {
-        "sqnr_db": f"{measure.inband_sqnr(codes, FCLK, TONE, *BAND):.3f}",
-        "gain_db": f"{measure.tone_gain_db(codes, FCLK, TONE, step, echo):.3f}",
-        "peak_8_12_db": f"{measure.band_peak_db(codes, FCLK, TONE, 8e6, 12e6):.3f}",
+        "sqnr_db": f"{measure.inband_sqnr(codes, FCLK, tone, *BAND):.3f}",
+        "gain_db": f"{measure.tone_gain_db(codes, FCLK, tone, step, echo):.3f}",
+        "peak_8_12_db": f"{measure.band_peak_db(codes, FCLK, tone, 8e6, 12e6):.3f}",
+        "hd2_dbc": f"{measure.harmonic_dbc(codes, FCLK, tone, 2):.3f}",
+        "hd3_dbc": f"{measure.harmonic_dbc(codes, FCLK, tone, 3):.3f}",
         "code_mean": f"{codes.mean():.4f}",
         "code_step_max": f"{abs(codes[1:] - codes[:-1]).max()}",
     }
@@ -36,9 +87,10 @@ def tone_figures(time, bit_sum, start, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    cycles, tone_bin, level = record_settings()
     period = 1 / FCLK
     start = SETTLE * period
-    stop = start + CYCLES * period
+    stop = start + cycles * period
 
     time, bit_sum, v1, v2, ready = measure.read_columns(folder / "tone_bits.txt", 5)
 
@@ -48,7 +100,7 @@ def main():
         raise measure.MeasureError("ready rose after the record had started")
     print(f"ready_ns = {1e9 * ready_time:.2f}")
 
-    for name, value in tone_figures(time, bit_sum, start, vdd).items():
+    for name, value in tone_figures(time, bit_sum, start, vdd, cycles, tone_bin, level).items():
         print(f"{name} = {value}")
 
     window = (time >= start) & (time <= stop)
