@@ -5,55 +5,84 @@
 CONFIG  := signoff/padprobe.toml
 CORNER  ?= typical
 PYTHON  ?= python3
+GDS     := build/gds/compensation_array.gds
 
-.PHONY: all tone test signoff bench startup trim_sweep overload ripple mismatch crossed layout ci clean
+.PHONY: all tone test signoff bench startup trim_sweep overload ripple mismatch crossed harmonics cs_sweep layout ci clean
 
 all: test
 
 # main job: the channel at one corner on the water-fit element
-tone:
+tone: $(GDS)
 	signoff sim $(CONFIG) channel_water --corner $(CORNER)
 	$(PYTHON) scripts/tone_spectrum.py build/signoff/padprobe.sim.channel_water/spec/channel_water/$(CORNER) build/tone_spectrum_$(CORNER).png
 
 # one bench at one corner, for example make bench BENCH=ota1_loop
-bench:
+bench: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 # supply ramp and step, about four hours of one core, recorded in doc/runs
-startup:
+startup: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_startup $(CORNER) doc/runs/channel_startup_$(CORNER).txt
 
 # the tone around the in-deck trim, Cc one code either way, Rc two codes either way
-trim_sweep:
+trim_sweep: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_cc_$(CORNER).txt --at ccoffset=-1,1
 	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_rc_$(CORNER).txt --at rcoffset=-2,2
 
 # burst 6 dB above full scale, then idle: recovery in cycles
-overload:
+overload: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_overload $(CORNER) doc/runs/channel_overload_$(CORNER).txt
 
 # idle channel with 1 mV at 5 MHz on the supply
-ripple:
+ripple: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_ripple $(CORNER) doc/runs/channel_ripple_$(CORNER).txt
 
 # the tone bench with three fixed-seed mismatch samples
-mismatch:
+mismatch: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_tone typical doc/runs/channel_tone_mismatch.txt --samples 3
 
 # block benches at the crossed corners, recorded in doc/runs
-crossed:
+crossed: $(GDS)
 	$(PYTHON) scripts/crossed_corners.py
 
+# the 5 MHz tone over 1024 cycles (bin 43) at -3 and -20 dBFS, about eight hours of one core
+harmonics: $(GDS)
+	status=0; \
+	for corner in typical slow_cold; do \
+	  for level in 3 20; do \
+	    $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/harmonics_$${level}dbfs_$$corner.txt \
+	      --at ncycles=1024 --at tone_bin=43 --at tone_dbfs=-$$level || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# the ends of the Cs range and the gel fit at the outer corners, about three hours of one core
+cs_sweep: $(GDS)
+	status=0; \
+	for corner in slow_cold fast_hot; do \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_cs_1p2_$$corner.txt \
+	    --at cs_elem=1.2p || status=1; \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_cs_3p0_$$corner.txt \
+	    --at cs_elem=3p || status=1; \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_gel_$$corner.txt \
+	    --at cs_elem=1.525p --at cm_elem=563f --at lm_elem=1.56m --at rm_elem=5.9k || status=1; \
+	done; \
+	exit $$status
+
 # the compensation array's GDS, drawn with the klayout module of $PYTHON_EXE
-layout:
+$(GDS): layout/compensation_array.py
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set"; exit 1; }
-	$(PYTHON_EXE) layout/compensation_array.py build/gds/compensation_array.gds
+	$(PYTHON_EXE) layout/compensation_array.py $@
+
+# always redrawn, as CI does
+layout:
+	$(MAKE) --always-make $(GDS)
 
 ci:
 	bash .ci/run

@@ -161,6 +161,15 @@ in `doc/runs/`, failures too.
 | `make overload` | a burst 6 dB above full scale, then idle: cycles to normal codes |
 | `make ripple` | the idle channel with 1 mV at 5 MHz on the supply |
 | `make mismatch` | the tone with three fixed-seed mismatch samples at typical |
+| `make harmonics` | the tone over 1024 cycles (bin 43, 5.04 MHz) at -3 and -20 dBFS, typical and slow_cold, with its second and third harmonics |
+| `make cs_sweep` | the tone with Cs at 1.2 and 3.0 pF and with the gel fit, at slow_cold and fast_hot |
+
+The channel benches take the record length in cycles, the tone's bin and its
+level in dBFS as run parameters (512, 21 and -3 by default), for example
+`signoff sim signoff/padprobe.toml channel_water --corner typical --at
+ncycles=1024 --at tone_bin=43 --at tone_dbfs=-20`. The bin must share no
+factor with the record length, so the tone stays coherent, and must lie in
+the band from 3 to 7 MHz.
 
 ## 5. Tools
 
