@@ -27,7 +27,7 @@ def test_record_reads_the_runs_values():
 @pytest.mark.parametrize("settings", [
     {"SIGNOFF_NCYCLES": "1024.5"},
     {"SIGNOFF_NCYCLES": "lots"},
-    {"SIGNOFF_NCYCLES": "32"},
+    {"SIGNOFF_NCYCLES": "128"},
     {"SIGNOFF_TONE_BIN": "42"},                 # shares a factor with 512
     {"SIGNOFF_TONE_BIN": "301"},                # above fs/2
     {"SIGNOFF_TONE_BIN": "3"},                  # 0.7 MHz, outside the band

@@ -49,8 +49,8 @@ def record_settings(environ=os.environ):
     cycles = _setting(environ, "ncycles", CYCLES, True)
     tone_bin = _setting(environ, "tone_bin", TONE_BIN, True)
     level = _setting(environ, "tone_dbfs", TONE_DBFS, False)
-    if cycles < 64:
-        raise measure.MeasureError(f"a record of {cycles} cycles is too short")
+    if cycles < 256:
+        raise measure.MeasureError(f"a record of {cycles} cycles holds too few bins from 8 to 12 MHz")
     if not 0 < tone_bin < cycles / 2 or math.gcd(tone_bin, cycles) != 1:
         raise measure.MeasureError(f"bin {tone_bin} is no coherent tone in {cycles} cycles")
     if not BAND[0] < tone_bin * FCLK / cycles < BAND[1]:
