@@ -36,7 +36,8 @@ becho  echo  0  v = {aburst} * sin(2 * pi * {ftone} * (time - {tburst})) * (time
 .control
 set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v2
-tran 20p $&tstopc 0 100p
+option klu
+tran 20p $&tstopc 0 200p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
 wrdata overload_bits.txt bits v(xcore.v2)
 echo "burst_start_ns = $&tburstc"

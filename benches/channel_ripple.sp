@@ -26,7 +26,8 @@ vecho  echo  0  dc 0
 .control
 set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7
-tran 20p $&tstopc 0 100p
+option klu
+tran 20p $&tstopc 0 200p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
 wrdata ripple_bits.txt bits
 .endc

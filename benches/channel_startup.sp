@@ -32,7 +32,8 @@ vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
 .control
 set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7
-tran 20p $&tstopc 101u 100p
+option klu
+tran 20p $&tstopc 101u 200p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
 wrdata startup_bits.txt bits
 .endc

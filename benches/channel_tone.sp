@@ -27,10 +27,13 @@ vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
 * Enable and conversion
 * ----------------------------------------------------------------------------
 
+* KLU with a 200 ps maximum step takes about half the CPU time of SPARSE at
+* 100 ps for the same figures (design notes, section 6.8).
 .control
 set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 xcore.ready vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
-tran 20p $&tstopc 0 100p
+option klu
+tran 20p $&tstopc 0 200p
 let bits = (v(dout1) + v(dout2) + v(dout3) + v(dout4) + v(dout5) + v(dout6) + v(dout7)) / vddc
 wrdata tone_bits.txt bits v(xcore.v1) v(xcore.v2) v(xcore.ready)
 wrdata tone_supply.txt vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch

@@ -476,6 +476,111 @@ code. The loads are now one subcircuit, ``core_wires`` in
 copies instantiate. The trim gives the same codes as before at typical (Cc
 33, Rc 3, vmain 0.768 ns).
 
+6.8 Solver and maximum step of the whole-channel runs
+-----------------------------------------------------
+
+The whole-channel decks (``channel_tone``, ``channel_ripple``,
+``channel_overload`` and ``channel_startup``) run the transient with
+``option klu`` and a 200 ps maximum step (``tran 20p tstop 0 200p``) instead
+of the default SPARSE solver at 100 ps. The settling stays at 240 cycles and
+the record at 512 cycles.
+
+The settings were chosen on copies of the ``channel_tone`` deck of commit
+7ad5366 at typical (schematic blocks with the extracted array, Cc 33, Rc 3,
+water fit), cut to 105 cycles. The run times are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, maximum step
+     - CPU (s)
+     - Timepoints
+   * - SPARSE, 100 ps
+     - 126
+     - 11 375
+   * - KLU, 100 ps
+     - 112
+     - 11 374
+   * - KLU, 200 ps
+     - 86
+     - 7 890
+   * - KLU, 300 ps
+     - 76
+     - 6 842
+   * - KLU, 400 ps
+     - 58
+     - 6 342
+
+All five gave the same 103 codes. Against SPARSE at 100 ps, v1 and v2 at the
+sampling instants moved by at most 0.08 and 0.7 mV with KLU at 100 ps, 1.7
+and 9.6 mV at 200 ps and 5.6 and 25 mV at 400 ps, the largest while v2 was
+railed in the start-up. On 300-cycle copies 400 ps took 19 % fewer
+timepoints than 200 ps, and its codes parted from those of 200 ps at cycle
+252. KLU saved 11 % of the CPU time per timepoint here and 3 % in the full
+runs below, so most of the saving comes from the longer step.
+
+The settling was not shortened. In 260-cycle copies with the new settings
+the loop left its start-up (codes 0 and 7 in bursts) at cycle 112 at
+typical, 76 at fast_hot and 193 at slow_cold, so a record that starts
+earlier than 240 cycles would hold part of the slow_cold start-up. At
+typical the 512-cycle records of the old run that start from 140 to 240
+cycles gave 42.1 to 46.1 dB, and those that start earlier gave less (40.4 dB
+at 130 cycles, 33.1 dB at 120).
+
+One full run of each setting was made with ``channel_water`` (the
+``channel_tone`` deck with the water fit, as the typical row of
+``channel_tone``) at typical on commit 7ad5366, with schematic blocks and
+the extracted compensation array. The CPU time is that of the whole bench,
+trim included, on a shared machine. The results are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SPARSE, 100 ps
+     - KLU, 200 ps
+   * - CPU (s)
+     - 907
+     - 619
+   * - Timepoints
+     - 82 341
+     - 57 669
+   * - sqnr_db
+     - 42.09
+     - 41.87
+   * - gain_db
+     - -0.556
+     - -0.541
+   * - peak_8_12_db
+     - 20.33
+     - 22.08
+   * - hd2_dbc
+     - -20.99
+     - -20.82
+   * - hd3_dbc
+     - -28.14
+     - -30.70
+   * - power_mw
+     - 1.052
+     - 1.054
+   * - v1_swing_mv
+     - 382
+     - 470
+
+The SPARSE run repeats the sign-off figures of that design (42.09 dB, 1.052
+mW). With the new settings the run takes 30 % fewer timepoints and 32 %
+less CPU time, short of the 35 % aimed at. Single
+512-cycle figures scatter by a few dB: records of one run that start 10 or
+20 cycles apart differ by up to 4.6 dB in SQNR and 2.6 dB in the 8 to
+12 MHz peak, and the differences in SQNR, gain, peak, hd2 and power lie
+within that. hd3 was 1.5 to 2.7 dB lower with the new settings at every
+record start from 140 to 240 cycles (-30.2 to -31.4 dBc against -28.1 to
+-29.4 dBc), more than the 1.2 dB that it moves between records of one run,
+so the runs of ``make harmonics`` should be read with this in mind. hd2
+and hd3 of the SPARSE run were computed afterwards from its record.
+
 7. Whole channel at the corners
 ===============================
 

@@ -139,7 +139,7 @@ unit wired to bit 4) is caught by the extracted DNL row.
 The main job runs the whole channel on transistors at the typical corner on
 the water-fit element, trims Cc and Rc, prints the in-band SQNR and the trim
 codes, and writes the output spectrum to `build/tone_spectrum_typical.png`
-(about 40 minutes of one core):
+(about 10 minutes of one core):
 
     make tone
 
