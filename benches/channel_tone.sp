@@ -27,8 +27,8 @@ vecho  echo  0  dc 0 sin(0 {aecho} {ftone})
 * Enable and conversion
 * ----------------------------------------------------------------------------
 
-* KLU with a 200 ps maximum step takes about half the CPU time of SPARSE at
-* 100 ps for the same figures (design notes, section 6.8).
+* KLU with a 200 ps maximum step takes a third less CPU time than SPARSE at
+* 100 ps, with figures within their scatter (design notes, section 6.8).
 .control
 set num_threads=1
 save dout1 dout2 dout3 dout4 dout5 dout6 dout7 xcore.v1 xcore.v2 xcore.ready vsup_bias#branch vsup_first#branch vsup_integ#branch vsup_quant#branch vsup_dac#branch
