@@ -55,9 +55,9 @@ crossed: $(GDS)
 harmonics: $(GDS)
 	status=0; \
 	for corner in typical slow_cold; do \
-	  for level in 3 20; do \
-	    $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/harmonics_$${level}dbfs_$$corner.txt \
-	      --at ncycles=1024 --at tone_bin=43 --at tone_dbfs=-$$level || status=1; \
+	  for level in -3 -20; do \
+	    $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/harmonics_$${corner}_$${level}dbfs.txt \
+	      --at ncycles=1024 --at tone_bin=43 --at tone_dbfs=$$level || status=1; \
 	  done; \
 	done; \
 	exit $$status
@@ -66,11 +66,11 @@ harmonics: $(GDS)
 cs_sweep: $(GDS)
 	status=0; \
 	for corner in slow_cold fast_hot; do \
-	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_cs_1p2_$$corner.txt \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_$${corner}_cs_1p2.txt \
 	    --at cs_elem=1.2p || status=1; \
-	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_cs_3p0_$$corner.txt \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_$${corner}_cs_3p0.txt \
 	    --at cs_elem=3p || status=1; \
-	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_gel_$$corner.txt \
+	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_$${corner}_gel.txt \
 	    --at cs_elem=1.525p --at cm_elem=563f --at lm_elem=1.56m --at rm_elem=5.9k || status=1; \
 	done; \
 	exit $$status
