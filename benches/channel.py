@@ -220,7 +220,7 @@ def main():
     offsets = {name: code_offset(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
     record = record_settings()
 
-    # Cc one code under the least residual, then Rc Cc = 2 tau_main
+    # Cc two codes under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])
     cc = trim.cc_code(cc_residuals(folder, header, netlist, vdd, cs)) + offsets["ccoffset"]
     tau = vmain_time_constant(folder, header, netlist, vdd, cs, cc)

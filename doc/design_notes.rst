@@ -31,8 +31,14 @@ en is high) into a 10/10 MOS capacitor, below 1 MHz.
 With Cs of 1.2 pF and Cc at code 0, the first stage had 49 degrees of phase
 margin. The cause was the pole of a long 3/4 nfet mirror below the 120 MHz
 crossover. A small 0.6/0.8 mirror moved the pole well above it (61 degrees at
-typical). The planted fault ``ota1_long_mirror`` puts the long mirror back and
-must fail row ``ota1_phase_margin_light``.
+typical). A planted fault that put the long mirror back failed row
+``ota1_phase_margin_light`` until the split compensation array (section 8.3)
+put more capacitance on vg at code 0 and lowered the light-load crossover to
+93 MHz at slow_cold. The margin is now 73 to 81 degrees, and with the long
+mirror, a 4/8 or a 10/8 mirror, a cascode of 1.2 um or one of 3 um length it
+stays at 61 to 86 degrees, so that fault was retired. The planted fault
+``ota1_narrow_pair`` draws the input pair 16 um wide instead of 160 um and
+fails row ``ota1_noise`` at fast_hot (8.98 nV/rtHz).
 
 Capacitance added at v1 also lowers this margin, because the feedback factor
 has a poor phase below the Rf Cf zero at 32 MHz. Wire load on v1 must stay
@@ -885,3 +891,228 @@ The ready delay was also tried shorter with the vmain precharge of commit
 4e1c163 at slow_cold: 200 kOhm with 0.9 pF gave 16.2 dB and 400 kOhm with
 0.9 pF gave 25.3 dB, against 33.3 dB at 400 kOhm with 1.8 pF, because the
 reference string was still settling.
+
+8. Linearity of the compensation branch
+=======================================
+
+8.1 Branch resistance follows the drive level
+---------------------------------------------
+
+The cancellation holds Rc Cc = 2 tau_main only if the branch's series
+resistance, and the charge its inner nodes take, are the same at every DAC
+level. The bench ``branch_resistance`` trims the array for Cs 1.2, 2.0 and
+3.0 pF with the channel benches' own rule, then reads the real part of the
+branch impedance (drive to vg, 5 MHz) with the drive at vcomp's level and vg
+at vmain's level of each code from 0 to 7. On the array of commit 7ad5366
+(extracted) the spread, (max - min) / min, was 74.0 % at typical, 199.3 % at
+slow_cold and 60.7 % at fast_hot. Two mechanisms add up:
+
+* The Rc bypass gates sat at vcomp's level, which spans 0.39 vdd. At
+  slow_cold (1.62 V, ss, 0 C) an lvt transmission gate with the pfet twice
+  the nfet conducts about nine times worse at 0.86 V than at 0.23 V.
+* Every capacitance on an inner node counts in the branch times the
+  resistance between that node and the drive (R C_node / Cc to first
+  order). The bit switches, their junctions and the bottom plates sat on
+  the node after the whole of Rc, and the bypass gates' channel and
+  junction capacitance depends on the level.
+
+The row ``rc_level_spread`` holds the spread to 10 % at every corner on the
+extracted array.
+
+8.2 Rc between the top plates and vg
+------------------------------------
+
+The first redesign moved all of Rc between the top plates (``ctop``) and vg,
+where the level moves only by vmain's steps (0.31 vdd peak to peak less),
+and gave each bypass pfet a well of its own, tied to its terminal while it
+conducts and to vdd while it is open. A tied pfet has no body effect, and a
+gate with the pfet eight times the nfet then varies by 36 % over vg's
+range at slow_cold, against 71 % with the well on vdd (11 % with the nfet's
+body tied as well, which needs a deep n-well for every gate). An open gate
+must not stay tied, because the gate capacitance in accumulation then hangs
+on the node (a spread of 15 % at typical with every gate open). The
+bit switches joined the drive to the bottom plates, so their junctions and
+the bottom-plate capacitance were driven by the DAC.
+
+The spread fell to 4.0 % at typical (schematic), and the drawn array of
+commit d5e48a2 gave a second harmonic of -45.5 dBc at typical (128
+cycles). The array then added 0.7 to 2.1 pF to vg's own capacitance,
+mostly the channels of the conducting pfets, and Cs 3.0 pF was beyond Cc's
+reach at fast_hot. A flat gate needs a pfet as strong as its nfet, about
+8.4 fF/um2 of gate on vg's side, and gates small enough for the reach have
+more fixed resistance than the 0.5 kOhm that Cs 3.0 pF asks at slow_cold.
+The record is ``doc/attempts/rc_level_spread_1.txt``.
+
+8.3 Rc split between the drive and vg sides
+-------------------------------------------
+
+Bits 0 and 1 need the widest gates, so they sit next to the drive, where
+their capacitance is driven by the DAC; bits 2 and 3 sit between the top
+plates and vg, where their small gates add 0.2 to 0.5 pF to vg. The bit
+switches hang from the node after bits 0 and 1 (at most 0.3 kOhm from the
+drive). The branch_resistance figures of the drawn array (commit 9a5ef21,
+extracted) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs 1.2 pF (codes, spread)
+     - Cs 2.0 pF
+     - Cs 3.0 pF
+   * - typical
+     - 25, 5: 11.2 %
+     - 36, 2: 11.1 %
+     - 50, 1: 13.1 %
+   * - slow_cold
+     - 22, 5: 18.4 %
+     - 32, 1: 10.9 %
+     - 44, 0: 8.1 %
+   * - fast_hot
+     - 28, 3: 11.3 %
+     - 41, 4: 2.9 %
+     - 57, 1: 9.9 %
+
+The row stays missed. What is left comes from the bit switches, which still
+pass vcomp's levels (their pfets, twice the nfets, hardly conduct at the top
+of the range at slow_cold), and from the drive-side gates' capacitance
+behind a conducting segment. Switched wells on the bit switches were tried
+on the schematic and gave 15.5 % at best (``doc/attempts``, files
+``rc_level_spread_2.txt`` and ``rc_level_spread_3.txt``).
+
+8.4 Channel runs with each branch
+---------------------------------
+
+Each branch was run in the channel on short records: ``channel_water``
+(water fit, the bench's own trim) cut to 128 cycles after 200, with the tone
+at bin 5 (4.69 MHz, -3 dBFS), KLU and a 100 ps step. The harmonics are read
+from the same record, so each holds to a few dB. The figures are given in
+the following table (schematic blocks; the array as named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch, corner
+     - Array netlist
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SQNR (dB)
+     - v1 swing (mV)
+   * - commit 7ad5366, typical
+     - schematic
+     - -28.6
+     - -38.9
+     - 42.5
+     - 199
+   * - commit 7ad5366, typical
+     - extracted
+     - -21.1
+     - -41.3
+     - 44.1
+     - 460
+   * - ideal switches and passives, typical
+     - ideal
+     - -31.1
+     - -27.7
+     - 39.7
+     - 167
+   * - Rc on the vg side (section 8.2), typical
+     - extracted
+     - -45.5
+     - -36.5
+     - 33.9
+     - 257
+   * - split Rc (section 8.3), typical
+     - schematic
+     - -28.9
+     - -32.6
+     - 46.6
+     - 143
+   * - split Rc, typical
+     - extracted
+     - -32.8
+     - -34.4
+     - 45.6
+     - 289
+   * - commit 7ad5366, slow_cold
+     - extracted
+     - -16.2
+     - -20.9
+     - 33.9
+     - 316
+   * - split Rc, slow_cold
+     - extracted
+     - -24.0
+     - -30.2
+     - 42.5
+     - 228
+
+On the schematic the old and the new branch and the ideal one leave much the
+same harmonic. The drawn branch's wiring and bottom plates behind the whole
+of Rc made the old array nonlinear, and the split array, whose bottom
+plates sit behind at most bits 0 and 1, gains 11.7 dB at typical and 7.8 dB
+at slow_cold on the extracted netlist.
+
+8.5 Source of the remaining harmonic
+------------------------------------
+
+The split array's schematic was run as in section 8.4 at typical with one
+more block made ideal at a time. With ideal DAC taps (vcomp from the
+thermometer sum behind 50 Ohm, vmain = vcomp / 2 + vdd / 3 behind 0.77 ns)
+the second harmonic was -30.0 dBc, no better. With OTA1 made an ideal
+amplifier (gain 3000 behind 100 Ohm) it fell to -41.4 dBc, so OTA1 is the
+next source. Whether its gain's change over v1's swing or its input pair's
+response to the error on vg dominates was not separated. The comparators
+were not made ideal.
+
+8.6 Cc two codes under the least residual
+-----------------------------------------
+
+With the split array the rule of section 7.3 (one code under the least
+front-end residual) gave 39.9 dB at typical against the 40 dB of
+``tone_typical``, and the in-band noise gathered at 6 to 7 MHz. Part of the
+array's capacitance on vg's side (0.2 to 0.5 pF of ctop, the inner Rc node
+and the conducting gates of bits 2 and 3) now sits behind the vg-side
+segments, so it counts fully in the 5 MHz residual but less in a DAC step,
+and the least residual lies one code high for the step. Every case of CI's
+channel rows and the weak case at slow_cold were run with the rule and with
+one code less (``channel_water`` with ``ccoffset``, 512 cycles, schematic
+blocks with the extracted array, commit 8442c9d). The figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - One under: codes, SQNR (dB)
+     - Two under: codes, SQNR (dB)
+   * - water, typical
+     - 36, 2: 39.9
+     - 35, 4: 44.2
+   * - water, slow_cold
+     - 32, 1: 42.4
+     - 31, 1: 38.2
+   * - water, fast_hot
+     - 41, 4: 42.7
+     - 40, 4: 43.1
+   * - gel fit, typical
+     - 29, 3: 44.8
+     - 28, 3: 42.0
+   * - Cs 1.2 pF, typical
+     - 25, 6: 41.4
+     - 24, 6: 42.9
+   * - Cs 3.0 pF, typical
+     - 50, 1: 37.9
+     - 49, 1: 42.1
+   * - Cs 3.0 pF, slow_cold
+     - 44, 0: 33.5
+     - 43, 0: 37.4
+
+Two codes under is better on average (41.4 against 40.4 dB) and in its
+worst case (37.4 against 33.5 dB), and it meets ``no_tone_8_12`` at typical
+(8.6 dB) where one under gave 13.8 dB. At typical Cc one code over the rule
+(37) gave 40.6 dB and Rc one code over (3, a product of 1.87 ns against
+2 tau_main = 1.55 ns) gave 38.6 dB. The benches take two codes under
+(``padprobe/capacitance_trim.py``). Single 512-cycle figures scatter by a
+few dB, so the table ranks the rules by their mean and their worst case,
+not case by case.

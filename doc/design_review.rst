@@ -420,3 +420,86 @@ table.
        precharges.
      - ``dac_levels`` (row ``dac_ratio_mismatch`` at typical with
        mismatch samples).
+
+5. Review of the corners work
+=============================
+
+The corners work was reviewed by rerunning CI on a fresh clone, channel runs
+at the three corners for both fits and both ends of the Cs range, tones at
+other levels and frequencies, idle records, the loop calculation with a
+code-dependent series resistance, and a reading of the model and trim plan
+against its budgets. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 36
+     - high
+     - The compensation branch is not linear. The tone's second harmonic
+       is -20.5 dBc at typical, -16.7 at slow_cold and -14.3 with Cs
+       3.0 pF, and with the branch made ideal it falls to -27.6 dBc. The
+       branch's series resistance follows the drive level (74, 199 and
+       61 % over codes 0 to 7 at typical, slow_cold and fast_hot,
+       extracted).
+     - Rc split between the drive side (bits 0 and 1) and the vg side
+       (bits 2 and 3), bypass pfets with switched wells, bit switches
+       behind at most bits 0 and 1 (design notes, section 8). The spread
+       is 13.1, 18.4 and 11.3 %, and on 128-cycle records the harmonic is
+       -32.8 dBc at typical and -24.0 dBc at slow_cold. With OTA1 made
+       ideal it falls to -41.4 dBc, so OTA1 is the next source.
+     - Row ``rc_level_spread`` (``branch_resistance``, every corner,
+       extracted), missed with three attempts in ``doc/attempts``;
+       ``channel_tone`` prints ``hd2_dbc`` and ``hd3_dbc``; row
+       ``no_tone_8_12``; ``make harmonics`` and ``make cs_sweep`` records
+       in ``doc/runs``.
+   * - 37
+     - high
+     - CI took 60 minutes on 8 cores and 269 minutes of CPU, and a CI
+       machine may have two cores.
+     - The channel decks run with KLU and a 200 ps maximum step (design
+       notes, section 6.8), 10 instead of 15 minutes of one core each.
+     - CI timed once under ``taskset -c 0,1`` on a fresh clone, the time
+       in the README.
+   * - 38
+     - high
+     - The ideal idle loop is silent (pattern 3, 4, 4, 3 with no in-band
+       power), while the transistor channel's idle noise ranks the Cc
+       codes. A model that idles silently ties across the stable window.
+     - Open. The model must reproduce the transistors' idle noise against
+       Cc code before the trim is built on it, and a tie fails
+       ``trim_model``.
+     - None yet; listed with the model in ``signoff/pending``.
+   * - 39
+     - high
+     - Dynamic range as the peak tone over the idle noise divides by zero
+       on a silent loop.
+     - Open. Dynamic range is read from SNDR against input level.
+     - None yet; listed with the model.
+   * - 40
+     - medium
+     - Single 512-cycle records scatter by about 5 dB (40.8 to 45.7 dB
+       over twelve seeds of the loop calculation).
+     - Open. The model's figures are medians of 16 seeded records with
+       their spread.
+     - None yet; listed with the model.
+   * - 41
+     - high
+     - The model would be compared with the transistors at typical alone,
+       where the loop calculation with one Rc Cc per corner reports 42 to
+       44 dB at slow_cold against 36.2 dB on transistors.
+     - Open. The model carries the branch's resistance at each level and
+       the DAC's step response, and every channel run prints its SQNR.
+     - None yet; listed with the model.
+   * - 42
+     - medium
+     - The signal transfer tilts from -3.2 dB at 3.3 MHz to +5 dB at
+       6.8 MHz, where a -3 dBFS echo overloads the loop.
+     - Open. The datasheet states the transfer and the largest stable
+       input at 3, 5 and 7 MHz.
+     - None yet; listed with the model and the datasheet.

@@ -77,24 +77,29 @@ def resistance_spread(resistances):
 # Trim rules
 # ----------------------------------------------------------------------------
 
+UNDER = 2
+
+
 def cc_code(residuals):
-    """One code under the code whose front-end residual is least, so the trim lands under-compensated.
+    """UNDER codes under the code whose front-end residual is least, so the trim lands under-compensated.
 
     residuals holds, for every Cc code, the magnitude of the first stage's
     response to a vmain step (v1 - vg over vmain), which is least where Cc
     takes the whole capacitance on the virtual ground: Cs, OTA1's input and
-    the wiring.
+    the wiring. Part of the array's own capacitance on vg's side sits behind
+    the vg-side Rc segments and counts less in a DAC step than at 5 MHz,
+    hence two codes (design notes, section 8.6).
     """
     if len(residuals) != 2 ** CC_BITS:
         raise MeasureError(f"{len(residuals)} Cc readings, {2 ** CC_BITS} expected")
     if any(not math.isfinite(value) or value < 0 for value in residuals):
         raise MeasureError("a front-end residual is not a finite magnitude")
     least = min(range(2 ** CC_BITS), key=lambda code: residuals[code])
-    if least == 0:
-        raise MeasureError("the virtual ground's capacitance is below the array's reach: the least residual is at code 0")
+    if least < UNDER:
+        raise MeasureError(f"the virtual ground's capacitance is below the array's reach: the least residual is at code {least}")
     if least == 2 ** CC_BITS - 1:
         raise MeasureError("the virtual ground's capacitance is beyond the array's reach: the least residual is at the top code")
-    return least - 1
+    return least - UNDER
 
 
 def rc_code(products, product):

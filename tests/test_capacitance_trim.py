@@ -49,22 +49,25 @@ def v_shaped(least, slope=0.13):
     return [slope * abs(code - least) + 0.01 for code in range(64)]
 
 
-def test_cc_code_one_under_the_least_residual():
-    assert trim.cc_code(v_shaped(35)) == 34
-    assert trim.cc_code(v_shaped(20)) == 19
+def test_cc_code_two_under_the_least_residual():
+    assert trim.cc_code(v_shaped(35)) == 33
+    assert trim.cc_code(v_shaped(20)) == 18
+    assert trim.cc_code(v_shaped(2)) == 0
 
 
 def test_cc_code_with_unequal_sides_either_way():
     residuals = v_shaped(30)
     residuals[29], residuals[30], residuals[31] = 0.02, 0.05, 0.03
-    assert trim.cc_code(residuals) == 28
+    assert trim.cc_code(residuals) == 27
     residuals[29], residuals[31] = 0.03, 0.02
-    assert trim.cc_code(residuals) == 30
+    assert trim.cc_code(residuals) == 29
 
 
 def test_cc_code_out_of_reach_fails():
     with pytest.raises(MeasureError, match="below the array's reach"):
         trim.cc_code(v_shaped(0))
+    with pytest.raises(MeasureError, match="below the array's reach"):
+        trim.cc_code(v_shaped(1))
     with pytest.raises(MeasureError, match="beyond the array's reach"):
         trim.cc_code(v_shaped(63))
 
@@ -251,13 +254,13 @@ def test_vmain_time_constant_without_a_dac_fails(tmp_path):
 
 
 # Cs 2 pF and the copy's 40 fF of wire on vg ask 2.04 pF: code 34 holds
-# 10 fF + 34 units (2.05 pF), the least residual, and the trim takes 33. vmain's
+# 10 fF + 34 units (2.05 pF), the least residual, and the trim takes 32. vmain's
 # 1.0 ns against Rc Cc of 2.04 ns at code 7 keeps the timing error small.
 def test_cc_residuals_known_answer(tmp_path):
     header, netlist = dac_stand_in(tmp_path, filter_capacitance="0.55p")
     residuals = channel.cc_residuals(tmp_path, header, netlist, 1.8, 2e-12, tmp_path / "first_stage.spice")
     assert min(range(64), key=lambda code: residuals[code]) == 34
-    assert trim.cc_code(residuals) == 33
+    assert trim.cc_code(residuals) == 32
     # 60 fF a code into Rf || Cf at 5 MHz (63.7 kOhm): 0.12 of vmain a code
     assert 0.09 < residuals[23] - residuals[24] < 0.15
 
