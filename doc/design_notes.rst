@@ -1110,9 +1110,9 @@ the following table.
 
 Two codes under is better on average (41.4 against 40.4 dB) and in its
 worst case (37.4 against 33.5 dB), and it meets ``no_tone_8_12`` at typical
-(8.6 dB) where one under gave 13.8 dB. At typical Cc one code over the rule
-(37) gave 40.6 dB and Rc one code over (3, a product of 1.87 ns against
-2 tau_main = 1.55 ns) gave 38.6 dB. The benches take two codes under
+(8.6 dB) where one under gave 13.8 dB. At typical Cc at code 37 (Rc 2)
+gave 40.6 dB, and Cc 36 with Rc one code over its rule (code 3, a product of
+1.87 ns against 2 tau_main = 1.55 ns) gave 38.6 dB. The benches take two codes under
 (``padprobe/capacitance_trim.py``). Single 512-cycle figures scatter by a
 few dB, so the table ranks the rules by their mean and their worst case,
 not case by case.
