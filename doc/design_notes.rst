@@ -973,7 +973,9 @@ extracted) are given in the following table.
      - 41, 4: 2.9 %
      - 57, 1: 9.9 %
 
-The row stays missed. What is left comes from the bit switches, which still
+With the trim of section 8.6 (two codes under) the spread is 13.2 % at
+typical, 14.4 % at slow_cold and 9.9 % at fast_hot, and the row stays
+missed. What is left comes from the bit switches, which still
 pass vcomp's levels (their pfets, twice the nfets, hardly conduct at the top
 of the range at slow_cold), and from the drive-side gates' capacitance
 behind a conducting segment. Switched wells on the bit switches were tried

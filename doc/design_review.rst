@@ -449,10 +449,12 @@ against its budgets. The findings are listed in the following table.
        extracted).
      - Rc split between the drive side (bits 0 and 1) and the vg side
        (bits 2 and 3), bypass pfets with switched wells, bit switches
-       behind at most bits 0 and 1 (design notes, section 8). The spread
-       is 13.1, 18.4 and 11.3 %, and on 128-cycle records the harmonic is
-       -32.8 dBc at typical and -24.0 dBc at slow_cold. With OTA1 made
-       ideal it falls to -41.4 dBc, so OTA1 is the next source.
+       behind at most bits 0 and 1, Cc trimmed two codes under the least
+       residual (design notes, section 8). The spread is 13.2, 14.4 and
+       9.9 %, and the harmonic is -35.8 dBc at typical and -23.9 dBc at
+       slow_cold (512 cycles). With OTA1 made ideal it falls from -28.9 to
+       -41.4 dBc on a 128-cycle record at typical, so OTA1 is the next
+       source.
      - Row ``rc_level_spread`` (``branch_resistance``, every corner,
        extracted), missed with three attempts in ``doc/attempts``;
        ``channel_tone`` prints ``hd2_dbc`` and ``hd3_dbc``; row

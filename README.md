@@ -33,104 +33,115 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The figures below come from `bash .ci/run` in a fresh clone of commit
-3ac6139 (73 minutes on 8 cores, with a supply-ramp run beside it), at the typical (tt, 1.8 V, 27 C),
-slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every block is a schematic with
-junction areas and estimated wire loads, and the compensation array is its
-extracted layout in every bench. Each figure is the worst over the corners,
-and the corner that gave it is named. The behavioural model is not built,
-so the model rows are not measured.
+The block rows below come from `signoff run signoff/padprobe.toml` on
+commit 8442c9d, and the channel rows from `channel_water` runs of the same
+commit with the trim that the benches now apply (Cc two codes under the
+least front-end residual, design notes section 8.6), at the typical (tt,
+1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C)
+corners. Every block is a schematic with junction areas and estimated wire
+loads, and the compensation array is its extracted layout in every bench.
+Each figure is the worst over the corners, and the corner that gave it is
+named. The behavioural model is not built, so the model rows are not
+measured. CI's own run of the final commit is given after the table.
 
 | Row | Bench | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ota1_noise | ota1_noise | <= 8 nV/rtHz | 7.47 | fast_hot | schematic | met |
-| ota1_phase_margin | ota1_loop | >= 55 deg | 105.9 | fast_hot | schematic | met |
-| ota1_phase_margin_light | ota1_loop | >= 55 deg | 63.7 | slow_cold | schematic | met |
+| ota1_noise | ota1_noise | <= 8 nV/rtHz | 7.53 | fast_hot | schematic | met |
+| ota1_phase_margin | ota1_loop | >= 55 deg | 106.7 | fast_hot | schematic, array extracted | met |
+| ota1_phase_margin_light | ota1_loop | >= 55 deg | 73.3 | slow_cold | schematic, array extracted | met |
 | ota2_phase_margin | ota2_loop | >= 55 deg | 70.6 | fast_hot | schematic | met |
 | comparator_offset | comparator_offset | sigma <= 12 mV | 8.35 | typical, 30 samples | schematic | met |
 | bias_startup | bias_startup | <= 5 us | 0.245 | slow_cold | schematic | met |
-| cc_dnl | cc_codes | <= 0.5 LSB | 0.112 | slow_cold | extracted | met |
+| cc_dnl | cc_codes | <= 0.5 LSB | 0.122 | slow_cold | extracted | met |
 | cc_monotonic | cc_codes | 1 | 1 | all | extracted | met |
-| cc_span_low | cc_codes | <= 1.2 pF | 0.033 | slow_cold | extracted | met |
+| cc_span_low | cc_codes | <= 1.2 pF | 0.068 | slow_cold | extracted | met |
 | cc_span_high | cc_codes | >= 3.0 pF | 3.59 | fast_hot | extracted | met |
-| tone_typical | channel_tone | >= 40 dB | 42.1 | typical | schematic, array extracted | met |
-| tone_corners | channel_tone | >= 34 dB | 36.2 | slow_cold | schematic, array extracted | met (42.1 typical, 45.2 fast_hot) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.75 to -0.32 | fast_hot, slow_cold | schematic, array extracted | met |
-| power | channel_tone | <= 1.2 mW | 1.052 | typical | schematic, array extracted | met |
+| tone_typical | channel_tone | >= 40 dB | 44.2 | typical | schematic, array extracted | met |
+| tone_corners | channel_tone | >= 34 dB | 38.2 | slow_cold | schematic, array extracted | met (44.2 typical, 43.1 fast_hot) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.68 to -0.21 | fast_hot, slow_cold | schematic, array extracted | met |
+| power | channel_tone | <= 1.2 mW | 1.066 | typical | schematic, array extracted | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
 | model_agreement | model_agreement | <= 3 dB | | | model | not built |
-| tone_gel (project) | channel_tone | >= 34 dB | 44.6 | typical | schematic, array extracted | met |
-| tone_cs_low (project) | channel_tone | >= 34 dB | 42.0 | typical | schematic, array extracted | met |
-| tone_cs_high (project) | channel_tone | >= 34 dB | 38.6 | typical | schematic, array extracted | met |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 21.8 | slow_cold | schematic, array extracted | missed (the tone's second harmonic) |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 19.8 | typical | schematic, array extracted | missed |
-| dac_settle_comp (project) | dac_settle | <= 6 ns | 12.2 | fast_hot | schematic, array extracted | missed |
+| tone_gel (project) | channel_tone | >= 34 dB | 42.0 | typical | schematic, array extracted | met |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 42.9 | typical | schematic, array extracted | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 42.1 | typical | schematic, array extracted | met |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 20.9 | slow_cold | schematic, array extracted | missed at slow_cold (8.6 typical, 6.2 fast_hot) |
+| rc_level_spread (project) | branch_resistance | <= 10 % | 14.4 | slow_cold | schematic, array extracted | missed (13.2 typical, 9.9 fast_hot) |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 17.5 | slow_cold | schematic, array extracted | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 17.4 | slow_cold | schematic, array extracted | missed |
 | dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.80, 0.08 | fast_hot, slow_cold | schematic | met |
-| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.621 to 0.975 | fast_hot, slow_cold | schematic | met |
+| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.633 to 0.984 | fast_hot, slow_cold | schematic, array extracted | met |
 | dac_zout (project) | dac_settle | <= 100 Ohm | 96.5 | fast_hot | schematic | met |
 | dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 28 986 | slow_cold | schematic | missed |
 | dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.12, 2.26, 0.24 | typical, 10 samples | schematic | met |
-| dac_start_error (project) | reset_release | -10 to 10 mV | 5.7 | typical | schematic, array extracted | met |
+| dac_start_error (project) | reset_release | -10 to 10 mV | 9.8 | fast_hot | schematic, array extracted | met |
 | ladder_start_error (project) | reset_release | -5 to 5 mV | -2.5 | fast_hot | schematic | met |
-| off_current (project) | reset_release | <= 1 uA | 0.65 | fast_hot | schematic, array extracted | met |
+| off_current (project) | reset_release | <= 1 uA | 0.55 | fast_hot | schematic, array extracted | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.862 | slow_cold | schematic | met |
 | comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
 | quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 20.5 | typical, 10 samples | schematic | missed |
 | quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.229 | slow_cold, typical | schematic | met |
 | quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 3.27 | fast_hot | schematic | met |
-| cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.105 | typical, 10 samples | extracted | met |
+| cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.107 | typical, 10 samples | schematic | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
-its reason. The run of commit 3ac6139 ended in SIGNOFF FAIL on
-`quantizer_thresholds_mismatch`, which missed there for the first time and
-was then added to the list, so the next run is expected to end in SIGNOFF
-OPEN. It has not been run since. The channel
-benches trim the array at each corner: Cc one code under the code whose
-front-end residual is least, and Rc so that Rc Cc is twice vmain's time
-constant (design notes, sections 4.3 and 7.3). The codes of each run are
-printed with its figures: Cc 33 and Rc 3 for the water fit at typical, 28
-and 4 at slow_cold, 37 and 2 at fast_hot. While the channel is not ready,
-precharge strings set the quantizer's references and vmain's divider, so
-the loop starts within range at every corner (design notes, section 7.5).
+its reason, and each missed row names its three recorded attempts in
+`doc/attempts`. The channel benches trim the array at each corner: Cc two
+codes under the code whose front-end residual is least, and Rc so that
+Rc Cc is twice vmain's time constant. The codes of each run are printed
+with its figures: Cc 35 and Rc 4 for the water fit at typical, 31 and 1 at
+slow_cold, 40 and 4 at fast_hot. The tone's second harmonic is -35.8 dBc at
+typical, -23.9 dBc at slow_cold and -37.0 dBc at fast_hot (`hd2_dbc`),
+against -21.0 dBc at typical with the previous array. While the channel is
+not ready, precharge strings set the quantizer's references and vmain's
+divider, so the loop starts within range at every corner (design notes,
+section 7.5).
 
-The output spectrum of the typical run is shown below (`channel_tone`,
-typical, schematic blocks with the extracted array, drawn by
-`scripts/tone_spectrum.py`). The peak near 10 MHz is the tone's second
-harmonic, which `no_tone_8_12` counts.
+CI_RUN_SENTENCE
+
+The output spectrum of a typical run of the previous array is shown below
+(`channel_tone`, typical, schematic blocks with the extracted array of
+commit 3ac6139, drawn by `scripts/tone_spectrum.py`). The peak near 10 MHz is
+the tone's second harmonic, which `no_tone_8_12` counts.
 
 ![Output spectrum at typical](doc/figures/tone_spectrum_typical.png)
 
 ## 3. Compensation array layout
 
 The compensation array is drawn by `layout/compensation_array.py` with
-KLayout's Python module (`make layout`) and measures 87.1 um x 87.4 um. Its
+KLayout's Python module (`make layout`) and measures 89.2 um x 107.1 um. Its
 63 Cc units and one spare sit in an 8 x 8 array of 5.48 um MIM capacitors,
 surrounded by a ring of 36 dummy units with both plates on vss. The MSB takes
 one colour of a checkerboard and bits 0 to 4 the other, each bit
-point-symmetric about the centre. The top plates join vg through a met4 mesh,
-and each bottom plate drops to a met1 track under its column, with grounded
-met1 lines between neighbouring tracks. The switch row with the code
-inverters lies under the array, and Rc is 15 res_high_po units in two
-columns to its right.
+point-symmetric about the centre. Each bottom plate drops to a met1 track
+under its column, with grounded met1 lines between neighbouring tracks, and
+the top plates are joined by a met4 mesh (net ctop). Rc is split: bits 0 and
+1 with their bypass gates sit in the switch row between the drive pin and
+the bit switches' common node, and bits 2 and 3 (12 res_high_po units in two
+columns to the right of the array) run from ctop to vg, their gates in a row
+above the array. Each bypass pfet sits in a well of its own, tied to the
+gate's terminal while it conducts and to vdd while it is open (design notes,
+section 8).
 
 The pins are placed as given in the following table.
 
 | Pin | Layer | Place |
 |---|---|---|
-| vg | met4 | top edge, centre |
+| vg | met4 | top edge, right |
 | drive | met4 | right edge, bottom |
 | ccode0 .. ccode5, rcode0 .. rcode3 | met2 | bottom edge |
-| vdd, vss | met1 | rails of the switch row, left edge |
+| vdd, vss | met1 | rails of the switch row |
 
 `signoff run signoff/compensation_array.toml` finds no DRC error in the
 KLayout deck or in Magic's full rules, matches the layout to
-`cells/compensation_array.spice` with netgen, and holds the Cc rows on the
-extracted netlist (capacitance only) at every corner: DNL at most 0.15 LSB,
-monotonic, and a span from 32 fF to 3.58 pF at fast_hot. Every bench of
-`signoff/padprobe.toml` that uses the array, the whole-channel runs
-included, simulates its extracted netlist. A planted layout fault (one MSB
-unit wired to bit 4) is caught by the extracted DNL row.
+`cells/compensation_array.spice` with netgen (128 devices), and holds the Cc
+rows on the extracted netlist (capacitance only) at every corner: DNL at
+most 0.122 LSB, monotonic, and a span from 68 fF to 3.59 pF at fast_hot.
+Every bench of `signoff/padprobe.toml` that uses the array, the
+whole-channel runs included, simulates its extracted netlist. A planted
+layout fault (one MSB unit wired to bit 4) is caught by the extracted DNL
+row.
 
 ![Compensation array layout](doc/figures/compensation_array_layout.png)
 
