@@ -51,7 +51,7 @@ mismatch: $(GDS)
 crossed: $(GDS)
 	$(PYTHON) scripts/crossed_corners.py
 
-# the 5 MHz tone over 1024 cycles (bin 43) at -3 and -20 dBFS, about eight hours of one core
+# the 5 MHz tone over 1024 cycles (bin 43) at -3 and -20 dBFS, 15 to 25 minutes of one core a run
 harmonics: $(GDS)
 	status=0; \
 	for corner in typical slow_cold; do \
@@ -62,7 +62,7 @@ harmonics: $(GDS)
 	done; \
 	exit $$status
 
-# the ends of the Cs range and the gel fit at the outer corners, about three hours of one core
+# the ends of the Cs range and the gel fit at the outer corners, about 10 minutes of one core a run
 cs_sweep: $(GDS)
 	status=0; \
 	for corner in slow_cold fast_hot; do \

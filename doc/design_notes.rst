@@ -1064,8 +1064,15 @@ thermometer sum behind 50 Ohm, vmain = vcomp / 2 + vdd / 3 behind 0.77 ns)
 the second harmonic was -30.0 dBc, no better. With OTA1 made an ideal
 amplifier (gain 3000 behind 100 Ohm) it fell to -41.4 dBc, so OTA1 is the
 next source. Whether its gain's change over v1's swing or its input pair's
-response to the error on vg dominates was not separated. The comparators
-were not made ideal.
+response to the error on vg dominates was not separated.
+
+At slow_cold the order is the other way round. On the same records the
+split array's schematic left -24.5 dBc, with ideal DAC taps -25.6 dBc, and
+with the ideal branch -39.4 dBc, so the branch's remaining spread (14 % at
+slow_cold, section 8.3) is still the source there. OTA1 made ideal at
+slow_cold did not give a usable record (v1 swung 0.97 V and the code
+stepped by 5), so its share there is not known. The comparators were not
+made ideal.
 
 8.6 Cc two codes under the least residual
 -----------------------------------------
