@@ -986,7 +986,8 @@ on the schematic and gave 15.5 % at best (``doc/attempts``, files
 ---------------------------------
 
 Each branch was run in the channel on short records: ``channel_water``
-(water fit, the bench's own trim) cut to 128 cycles after 200, with the tone
+(water fit, the bench's own trim, then one code under the least residual)
+cut to 128 cycles after 200, with the tone
 at bin 5 (4.69 MHz, -3 dBFS), KLU and a 100 ps step. The harmonics are read
 from the same record, so each holds to a few dB. The figures are given in
 the following table (schematic blocks; the array as named).
