@@ -134,14 +134,22 @@ def run(bench, corner, expected, inputs=(), before=None):
 # ----------------------------------------------------------------------------
 
 def sources(config):
-    """Files that the runs read: cells, decks with their includes and post scripts, measurement code."""
+    """Files that the runs read: cells, decks with their includes and post scripts, measurement code.
+
+    A command bench writes its decks from its script and the channel helpers,
+    so the whole benches folder stands for it.
+    """
     settings = tomllib.loads(Path(config).read_text())
     files = [config, "padprobe"]
     files += [cell[key] for cell in settings.get("cell", []) for key in ("schematic", "layout") if key in cell]
     for bench in settings.get("bench", []):
-        if bench["name"] in BENCHES:
-            files += [bench["deck"], bench["post"].split()[-1]]
-            files += re.findall(r"(?im)^\.include\s+(\S+)", Path(bench["deck"]).read_text())
+        if bench["name"] not in BENCHES:
+            continue
+        if "command" in bench:
+            files += ["benches"]
+            continue
+        files += [bench["deck"], bench["post"].split()[-1]]
+        files += re.findall(r"(?im)^\.include\s+(\S+)", Path(bench["deck"]).read_text())
     return list(dict.fromkeys(files))
 
 

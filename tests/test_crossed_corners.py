@@ -238,6 +238,14 @@ def test_sources_follow_the_decks(tmp_path, monkeypatch):
         "bench.sp", "post/ota1_loop.py", "cells/parent.spice", "lib/element.spice"]
 
 
+def test_sources_of_a_command_bench_are_its_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run.toml").write_text(
+        '[[bench]]\nname = "branch_resistance"\ncommand = "python3 benches/branch_resistance.py"\n'
+        'cell = ["compensation_array"]\n')
+    assert crossed.sources("run.toml") == ["run.toml", "padprobe", "benches"]
+
+
 def test_row_not_measured_is_named():
     text = OTA2_OUTPUT.replace("met on the schematic: 71.716 deg (at least 55) at fs_hot_1v98",
                                "not measured: 1 of 1 runs gave no value")
