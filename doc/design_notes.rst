@@ -1126,3 +1126,92 @@ gave 40.6 dB, and Cc 36 with Rc one code over its rule (code 3, a product of
 (``padprobe/capacitance_trim.py``). Single 512-cycle figures scatter by a
 few dB, so the table ranks the rules by their mean and their worst case,
 not case by case.
+
+8.7 Long records on the landed array
+------------------------------------
+
+``make harmonics`` and ``make cs_sweep`` were run on commit 690f921
+(schematic blocks with the extracted split array, the two-under trim, 240
+settling cycles), and each run is recorded in ``doc/runs``. The 1024-cycle
+tone sits at bin 43 (5.04 MHz), so its second harmonic is bin 86 (10.08 MHz).
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cc, Rc
+     - SQNR (dB)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - Peak 8 to 12 MHz (dB)
+   * - 1024 cycles, -3 dBFS, typical
+     - 35, 4
+     - 42.1
+     - -34.1
+     - -37.7
+     - 11.9
+   * - 1024 cycles, -20 dBFS, typical
+     - 35, 4
+     - 27.3
+     - -33.1
+     - -27.5
+     - 14.4
+   * - 1024 cycles, -3 dBFS, slow_cold
+     - 31, 1
+     - 38.1
+     - -24.0
+     - -43.3
+     - 24.5
+   * - 1024 cycles, -20 dBFS, slow_cold
+     - 31, 1
+     - 24.4
+     - -24.0
+     - -26.6
+     - 9.0
+   * - Cs 1.2 pF, slow_cold
+     - 21, 6
+     - 38.9
+     - -28.4
+     - -36.9
+     - 14.3
+   * - Cs 3.0 pF, slow_cold
+     - 43, 0
+     - 37.4
+     - -26.3
+     - -41.3
+     - 16.0
+   * - gel fit, slow_cold
+     - 25, 3
+     - 40.7
+     - -26.5
+     - -39.5
+     - 15.7
+   * - Cs 1.2 pF, fast_hot
+     - 27, 6
+     - 41.5
+     - -36.0
+     - -42.3
+     - 7.8
+   * - Cs 3.0 pF, fast_hot
+     - 56, 1
+     - 35.2
+     - -35.1
+     - -35.7
+     - 7.1
+   * - gel fit, fast_hot
+     - 33, 5
+     - 41.1
+     - -43.2
+     - -33.3
+     - 4.5
+
+Every case of the Cs sweep converts at 34 dB or more. Cs 3.0 pF at
+slow_cold, which gave 30.3 dB on the previous array, now gives 37.4 dB.
+Cs 3.0 pF at fast_hot is the weakest (35.2 dB), with code steps of 5 and
+v1 swinging 0.64 V, against 44.2 dB on the previous array, and the gel fit
+at fast_hot also steps by 5. At slow_cold the second harmonic stays at
+-24 dBc when the tone falls from -3 to -20 dBFS, where a static
+second-order error would fall by 17 dB, so at small signals it behaves like
+a code-dependent error of the branch rather than a curvature of the signal
+path. This was not traced further.
