@@ -1212,6 +1212,6 @@ Cs 3.0 pF at fast_hot is the weakest (35.2 dB), with code steps of 5 and
 v1 swinging 0.64 V, against 44.2 dB on the previous array, and the gel fit
 at fast_hot also steps by 5. At slow_cold the second harmonic stays at
 -24 dBc when the tone falls from -3 to -20 dBFS, where a static
-second-order error would fall by 17 dB, so at small signals it behaves like
-a code-dependent error of the branch rather than a curvature of the signal
-path. This was not traced further.
+second-order error would fall by 17 dB, so at small signals it does not
+behave like a static curvature of the signal path. Its source at -20 dBFS
+was not traced.
