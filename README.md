@@ -100,10 +100,12 @@ section 7.5).
 
 CI_RUN_SENTENCE
 
-The output spectrum of a typical run of the previous array is shown below
-(`channel_tone`, typical, schematic blocks with the extracted array of
-commit 3ac6139, drawn by `scripts/tone_spectrum.py`). The peak near 10 MHz is
-the tone's second harmonic, which `no_tone_8_12` counts.
+The output spectrum of `make tone` on a fresh clone of commit e8d694c is
+shown below (`channel_water`, typical, schematic blocks with the extracted
+split array, drawn by `scripts/tone_spectrum.py`, 6 minutes of one core).
+The tone's second harmonic near 10 MHz stands 8.6 dB over the median from 8
+to 12 MHz, which `no_tone_8_12` counts, against 20.3 dB with the previous
+array.
 
 ![Output spectrum at typical](doc/figures/tone_spectrum_typical.png)
 
