@@ -100,7 +100,7 @@ section 7.5).
 
 CI_RUN_SENTENCE
 
-The output spectrum of `make tone` on a fresh clone of commit e8d694c is
+The output spectrum of `make tone` on a fresh clone of commit d479c90 is
 shown below (`channel_water`, typical, schematic blocks with the extracted
 split array, drawn by `scripts/tone_spectrum.py`, 6 minutes of one core).
 The tone's second harmonic near 10 MHz stands 8.6 dB over the median from 8
