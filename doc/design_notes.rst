@@ -587,6 +587,22 @@ record start from 140 to 240 cycles (-30.2 to -31.4 dBc against -28.1 to
 so the runs of ``make harmonics`` should be read with this in mind. hd2
 and hd3 of the SPARSE run were computed afterwards from its record.
 
+6.9 Supply-ramp run stopped at the end of the ramp
+--------------------------------------------------
+
+``make startup`` on commit 7ad5366 (the array before section 8, SPARSE at
+100 ps) ran for 135 minutes of one core and then stopped at 100 us, the
+corner of the supply's piecewise-linear ramp, with "Timestep too small;
+time = 0.0001, timestep = 1.25e-22" (ngspice named the branch of the rcode3
+pin source). No output row had been saved, because the deck saves from
+101 us. The trim pins are sources of the fixture at the final vdd, so
+during the ramp they stand up to 1.8 V above the rising supplies, and the
+ramp's corner is a step in slope on every supply. A ramp whose pins follow
+the supply and whose corner is rounded is the next try; its run was not
+started, because it would not have ended within the time left. The recorder
+of that run was stopped early by mistake, so the failure is kept here and in
+``signoff/pending`` (``channel_startup_run``) rather than in ``doc/runs``.
+
 7. Whole channel at the corners
 ===============================
 
