@@ -98,7 +98,18 @@ not ready, precharge strings set the quantizer's references and vmain's
 divider, so the loop starts within range at every corner (design notes,
 section 7.5).
 
-CI_RUN_SENTENCE
+`bash .ci/run` on a fresh clone of commit ae08132, pinned to two cores
+(`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 58 min 19 s and
+reproduced every figure of the table: compensation_array ended in SIGNOFF
+PASS (DRC, LVS, the extracted Cc rows and its layout fault) and padprobe in
+SIGNOFF OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread`, the
+DAC's settling and tap rows and `quantizer_thresholds_mismatch` open in
+`signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
+`ota1_noise`. An eight-core CI run of that commit was not timed; `signoff
+run signoff/padprobe.toml -j 5` of commit 8442c9d took 34 minutes (140
+minutes of CPU). The later commits change documentation, run records, the
+pending list, Makefile comments and the crossed-corner script, not what CI
+simulates.
 
 The output spectrum of `make tone` on a fresh clone of commit d479c90 is
 shown below (`channel_water`, typical, schematic blocks with the extracted
