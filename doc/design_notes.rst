@@ -939,7 +939,7 @@ extracted array.
 ------------------------------------
 
 The first redesign moved all of Rc between the top plates (``ctop``) and vg,
-where the level moves only by vmain's steps (0.31 vdd peak to peak less),
+where the level moves by vmain's 0.19 vdd instead of vcomp's 0.39 vdd,
 and gave each bypass pfet a well of its own, tied to its terminal while it
 conducts and to vdd while it is open. A tied pfet has no body effect, and a
 gate with the pfet eight times the nfet then varies by 36 % over vg's
