@@ -105,11 +105,11 @@ PASS (DRC, LVS, the extracted Cc rows and its layout fault) and padprobe in
 SIGNOFF OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread`, the
 DAC's settling and tap rows and `quantizer_thresholds_mismatch` open in
 `signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
-`ota1_noise`. The whole of CI on eight cores, on a fresh clone of commit 3247ffd (empty
-HOME, CI=true), exited 0 in 17 min 15 s with the same verdicts and figures.
-The commits between the two runs change documentation, run records, the
-pending list, Makefile comments and the crossed-corner script, not what CI
-simulates.
+`ota1_noise`. The whole of CI on eight cores, on a fresh clone of commit
+3247ffd (empty HOME, CI=true), exited 0 in 17 min 15 s with the same
+verdicts and figures. The commits between the two runs change documentation,
+run records, the pending list, Makefile comments and the crossed-corner
+script, not what CI simulates.
 
 The output spectrum of `make tone` on a fresh clone of commit d479c90 is
 shown below (`channel_water`, typical, schematic blocks with the extracted
