@@ -43,9 +43,9 @@ overload: $(GDS)
 ripple: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_ripple $(CORNER) doc/runs/channel_ripple_$(CORNER).txt
 
-# the tone bench with three fixed-seed mismatch samples
+# the water-fit tone with three fixed-seed mismatch samples at typical
 mismatch: $(GDS)
-	$(PYTHON) scripts/record_run.py channel_tone typical doc/runs/channel_tone_mismatch.txt --samples 3
+	$(PYTHON) scripts/record_run.py channel_water typical doc/runs/channel_water_mismatch.txt --samples 3 -j 3
 
 # block benches at the crossed corners, recorded in doc/runs
 crossed: $(GDS)

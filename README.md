@@ -184,7 +184,7 @@ in `doc/runs/`, failures too.
 | `make startup` | supply ramp over 100 us with en tied to vdd, then the tone and a 40 mV step |
 | `make overload` | a burst 6 dB above full scale, then idle: cycles to normal codes |
 | `make ripple` | the idle channel with 1 mV at 5 MHz on the supply |
-| `make mismatch` | the tone with three fixed-seed mismatch samples at typical |
+| `make mismatch` | the water-fit tone with three fixed-seed mismatch samples at typical |
 | `make harmonics` | the tone over 1024 cycles (bin 43, 5.04 MHz) at -3 and -20 dBFS, typical and slow_cold, with its second and third harmonics |
 | `make cs_sweep` | the tone with Cs at 1.2 and 3.0 pF and with the gel fit, at slow_cold and fast_hot |
 
