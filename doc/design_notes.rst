@@ -1231,3 +1231,18 @@ at fast_hot also steps by 5. At slow_cold the second harmonic stays at
 second-order error would fall by 17 dB, so at small signals it does not
 behave like a static curvature of the signal path. Its source at -20 dBFS
 was not traced.
+
+8.8 A mismatch sample that stops converting
+-------------------------------------------
+
+``make mismatch`` (``channel_water`` with three fixed-seed mismatch samples
+at typical, commit bc3516c, schematic blocks with the extracted split
+array) gave 42.2 and 40.7 dB on samples 1 and 3, and 15.8 dB on sample 2.
+In sample 2 the loop converts normally until about 1 us after en, then the
+quantizer's supply current rises from about 130 to 416 uA and stays there,
+v2 is held between 0.81 and 0.99 V, the codes toggle between 3 and 4, and
+the tone passes at -22.6 dB. The other blocks draw their usual currents.
+The trim of that sample took Rc code 2 where the others took 4, which on
+its own gave 39.9 dB without mismatch (section 8.6). The cause was not found
+in this work: the current points at a static path in the quantizer (a
+latch or a reference string held on), not at the array.
