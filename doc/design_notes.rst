@@ -1243,6 +1243,10 @@ quantizer's supply current rises from about 130 to 416 uA and stays there,
 v2 is held between 0.81 and 0.99 V, the codes toggle between 3 and 4, and
 the tone passes at -22.6 dB. The other blocks draw their usual currents.
 The trim of that sample took Rc code 2 where the others took 4, which on
-its own gave 39.9 dB without mismatch (section 8.6). The cause was not found
-in this work: the current points at a static path in the quantizer (a
-latch or a reference string held on), not at the array.
+its own gave 39.9 dB without mismatch (section 8.6). The same three samples
+on commit 7ad5366, the array before this section (``channel_water``,
+SPARSE at 100 ps), gave 39.0, 22.7 and 38.5 dB, with sample 2 held the same
+way (gain -20.4 dB, v2 from 0.81 to 0.99 V, the quantizer at 252 uA), so the
+fault predates the split array. The cause was not found in this work: the
+current points at a static path in the quantizer (a latch or a reference
+string held on), not at the array.
