@@ -1247,6 +1247,14 @@ its own gave 39.9 dB without mismatch (section 8.6). The same three samples
 on commit 7ad5366, the array before this section (``channel_water``,
 SPARSE at 100 ps), gave 39.0, 22.7 and 38.5 dB, with sample 2 held the same
 way (gain -20.4 dB, v2 from 0.81 to 0.99 V, the quantizer at 252 uA), so the
-fault predates the split array. The cause was not found in this work: the
-current points at a static path in the quantizer (a latch or a reference
-string held on), not at the array.
+fault predates the split array. A rerun of the three samples that also saved
+the bias block's outputs shows the cause: in sample 2 reset rises again at
+about 1.2 us and precharge at about 1.9 us while en stays high, so the
+channel sits in reset (C2 shorted, vg tied to vmain) with the reference and
+divider precharge strings on, which is the quantizer's extra current. The
+ready detector (the 1.05x pfet mirror against the replica of XMn2, then the
+long inverter) has no hysteresis, and with that sample's mismatch its sense
+node falls back past the inverter's threshold once the channel runs. The
+fix, not made yet, is to hold ready once it has risen until en falls, or to
+add positive feedback on the sense node; ``bias_startup`` gets a mismatch
+row with it.
