@@ -64,10 +64,7 @@ def main():
 
     spreads = []
     for name, cs in CS_CASES.items():
-        # the channel benches' own trim at this Cs
-        cc = trim.cc_code(channel.cc_residuals(folder, header, netlist, vdd, cs))
-        tau = channel.vmain_time_constant(folder, header, netlist, vdd, cs, cc)
-        rc, _, _ = channel.trim_codes(folder, header, netlist, vdd, cc, 0, 2 * tau)
+        cc, rc, _, _, _ = channel.trim_array(folder, header, netlist, vdd, cs)
         resistances = level_resistances(folder, header, netlist, vdd, f"levels_{name}", (cc, rc))
         spread = trim.resistance_spread(resistances)
         spreads.append(spread)

@@ -204,6 +204,14 @@ def vmain_time_constant(folder, header, netlist, vdd, cs, cc, rc=7, first_stage=
     return tau
 
 
+def trim_array(folder, header, netlist, vdd, cs, ccoffset=0, rcoffset=0):
+    """Cc under the least residual, then Rc for Rc Cc = 2 tau_main: (cc, rc, tau, c_trim, product)."""
+    cc = trim.cc_code(cc_residuals(folder, header, netlist, vdd, cs)) + ccoffset
+    tau = vmain_time_constant(folder, header, netlist, vdd, cs, cc)
+    rc, c_trim, product = trim_codes(folder, header, netlist, vdd, cc, rcoffset, 2 * tau)
+    return cc, rc, tau, c_trim, product
+
+
 # ----------------------------------------------------------------------------
 # Channel run
 # ----------------------------------------------------------------------------
@@ -220,11 +228,8 @@ def main():
     offsets = {name: code_offset(os.environ.get(f"SIGNOFF_{name.upper()}", "0")) for name in OFFSETS}
     record = record_settings()
 
-    # Cc two codes under the least residual, then Rc Cc = 2 tau_main
     cs = spice_number(element["cs_elem"])
-    cc = trim.cc_code(cc_residuals(folder, header, netlist, vdd, cs)) + offsets["ccoffset"]
-    tau = vmain_time_constant(folder, header, netlist, vdd, cs, cc)
-    rc, c_trim, product = trim_codes(folder, header, netlist, vdd, cc, offsets["rcoffset"], 2 * tau)
+    cc, rc, tau, c_trim, product = trim_array(folder, header, netlist, vdd, cs, **offsets)
     print(f"tau_main_ns = {1e9 * tau:.4f}")
     print(f"cc_code = {cc}")
     print(f"rc_code = {rc}")
