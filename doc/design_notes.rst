@@ -996,7 +996,10 @@ pass vcomp's levels (their pfets, twice the nfets, hardly conduct at the top
 of the range at slow_cold), and from the drive-side gates' capacitance
 behind a conducting segment. Switched wells on the bit switches were tried
 on the schematic and gave 15.5 % at best (``doc/attempts``, files
-``rc_level_spread_2.txt`` and ``rc_level_spread_3.txt``).
+``rc_level_spread_2.txt`` and ``rc_level_spread_3.txt``). The fix still open
+is a bit switch that stays flat over vcomp's range without adding
+capacitance on the common node, for example nfets in a deep n-well with
+their bodies tied to the source, or a narrower vcomp range.
 
 8.4 Channel runs with each branch
 ---------------------------------
