@@ -999,7 +999,8 @@ on the schematic and gave 15.5 % at best (``doc/attempts``, files
 ``rc_level_spread_2.txt`` and ``rc_level_spread_3.txt``). The fix still open
 is a bit switch that stays flat over vcomp's range without adding
 capacitance on the common node, for example nfets in a deep n-well with
-their bodies tied to the source, or a narrower vcomp range.
+their bodies tied to the source (section 8.2 gives 11 % for such a gate
+at vg's level).
 
 8.4 Channel runs with each branch
 ---------------------------------
