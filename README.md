@@ -107,9 +107,13 @@ DAC's settling and tap rows and `quantizer_thresholds_mismatch` open in
 `signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
 `ota1_noise`. The whole of CI on eight cores, on a fresh clone of commit
 3247ffd (empty HOME, CI=true), exited 0 in 17 min 15 s with the same
-verdicts and figures. The commits between the two runs change documentation,
-run records, the pending list, Makefile comments and the crossed-corner
-script, not what CI simulates.
+verdicts and figures. The commits after ae08132 change documentation, run
+records, the pending list, Makefile comments, the crossed-corner script and,
+in 7f204ac, put the channel trim into one routine that the channel runs and
+branch_resistance share; the decks they write are unchanged
+(branch_resistance and channel_water at typical give the same figures), so
+the two-core time stands. CI of 7f204ac on a fresh clone exited 0 in 16 min
+33 s on eight cores.
 
 The output spectrum of `make tone` on a fresh clone of commit d479c90 is
 shown below (`channel_water`, typical, schematic blocks with the extracted
