@@ -7,10 +7,17 @@
 * Supply and enable
 * ----------------------------------------------------------------------------
 
-* vdd ramps from 0 over 10 us; en follows vdd, drops at 20 us and returns at 25 us
-vramp  supply 0 pwl(0 0 10u {vdd})
+* vdd ramps from 0 over 10 us and dips by 40 mV from 14 to 16 us (the supply
+* step of the channel's start-up run); en follows vdd, drops at 20 us and
+* returns at 25 us, then falls for 5, 10, 20 and 40 ns at 30, 33, 36 and 39 us
+.param glitch_edge = 100p
+vramp  supply 0 pwl(0 0 10u {vdd} 14u {vdd} 14.001u {vdd - 40m} 16u {vdd - 40m} 16.001u {vdd})
 rramp  supply vdd 10
-venable enable 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0 25u 0 25.1u {vdd})
+venable enable 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0 25u 0 25.1u {vdd}
++ 30u {vdd} {30u + glitch_edge} 0 {30u + 5n} 0 {30u + 5n + glitch_edge} {vdd}
++ 33u {vdd} {33u + glitch_edge} 0 {33u + 10n} 0 {33u + 10n + glitch_edge} {vdd}
++ 36u {vdd} {36u + glitch_edge} 0 {36u + 20n} 0 {36u + 20n + glitch_edge} {vdd}
++ 39u {vdd} {39u + glitch_edge} 0 {39u + 40n} 0 {39u + 40n + glitch_edge} {vdd})
 renable enable en 100
 
 * ----------------------------------------------------------------------------
@@ -31,7 +38,7 @@ xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * Gear integration, because trapezoidal steps ring on the diode loads at
 * slow_cold and leave the sampled current alternating by 4 %.
 option method=gear
-tran 5n 35u 0 5n
+tran 1n 42u 0 1n
 let ibias1 = i(vsense1)
 let ibias2 = i(vsense2)
 let ibias3 = i(vsense3)

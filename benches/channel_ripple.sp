@@ -16,6 +16,10 @@ vsup_dac    vdd_dac    0  dc {vdd} sin({vdd} {ripple} {ftone})
 ven   en_src  0  pwl(0 0 100n 0 101n {vdd})
 ren   en_src  en 1k
 
+* the clock and trim logic sits on a quiet supply, so the spur is the
+* channel's own
+vpins pinsupply 0 {vdd}
+
 .include benches/lib/channel_fixture.spice
 
 vecho  echo  0  dc 0

@@ -16,6 +16,9 @@ vsup_dac    vdd_dac    0  {vdd}
 ven   en_src  0  pwl(0 0 100n 0 101n {vdd})
 ren   en_src  en 1k
 
+* the clock and the trim pins swing to the same steady supply
+vpins pinsupply 0 {vdd}
+
 .include benches/lib/channel_fixture.spice
 
 vecho  echo  0  dc 0 sin(0 {aecho} {ftone})

@@ -27,8 +27,8 @@ XMout3       ibias3  pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=8     l=
 * Enable
 * ----------------------------------------------------------------------------
 
-XMenbn       en_b    en      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMenbp       en_b    en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMenbn       en_b    en      vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58 $ drives the power-down switches within a nanosecond at slow_cold
+XMenbp       en_b    en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XMoffp       pbias   en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58 $ mirrors off while en is low
 XMoffn       nbias   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
@@ -48,13 +48,18 @@ XMkick       pbias   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 * Ready detector
 * ----------------------------------------------------------------------------
 
-* A pfet copy of the core current, 5 % up, against a replica of the degenerated
-* branch. Below the operating point the replica sinks more than the copy, so
-* sense only rises once the core current is within about 4 % of its final
-* value. It is held low while the start-up kicks and while en is low.
-XMdetp       sense   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.2   l=2     ad=1.218   as=1.218   pd=8.98    ps=8.98 $ 1.05x
+* A pfet copy of the core current, 25 % up, against a replica of the
+* degenerated branch. Out of equilibrium, below the operating point, the
+* replica sinks more than the copy, so sense only rises once the core is near
+* its operating point. The 25 % margin is about five sigma of the pair's
+* mismatch; at 5 % a mismatch sample sat on the threshold and ready fell back
+* while the channel ran. Once sense has risen XMlatch holds it high until en
+* falls, so ready never falls back while en is high. It is held low while the
+* start-up kicks and while en is low.
+XMdetp       sense   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=5     l=2     ad=1.45    as=1.45    pd=10.58   ps=10.58 $ 1.25x
 XMdetn       sense   nbias   nd      vss  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ replica of XMn2
 XRd          nd      vss     vss  sky130_fd_pr__res_high_po_0p35 l=28
+XMlatch      sense   early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ about 10 uA, above the replica's 3 uA, far under XMdete's pull-down
 XMdetk       sense   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMdete       sense   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
@@ -72,7 +77,7 @@ XMbufp       rise    early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=
 * supply ramp starts with reset asserted, and en low empties it at once.
 XRdelay      rise    late    vss  sky130_fd_pr__res_high_po_0p35 l=394                                                     $ 400 kOhm
 XCdelay      late    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF
-XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58 $ empties 1.8 pF within a few ns of en low
+XMempty      late    en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  ad=1.74    as=1.74    pd=12.58   ps=12.58 $ empties 1.8 pF within a 5 ns en-low pulse at slow_cold
 XMinv2n      slow    late    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ long, slow input edge
 XMinv2p      slow    late    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * The including deck supplies vdd_bias, vdd_first, vdd_integ, vdd_quant,
-* vdd_dac, en and the echo source (node echo), and sets tstop. The trim
+* vdd_dac, en, the supply of the clock and trim pins (node pinsupply) and the
+* echo source (node echo), and sets tstop. The trim
 * codes and the element are parameters, which benches/channel.py sets from
 * its trim at each corner, as it sets the record length, the tone's bin and
 * its level from the run's --at values.
@@ -40,20 +41,23 @@
 * Clock and static pins
 * ----------------------------------------------------------------------------
 
-* 120 MHz, 100 ps edges through 50 Ohm
-vclk  clk_src  0  pulse(0 {vdd} 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
-rclk  clk_src  clk  50
+* 120 MHz, 100 ps edges through 50 Ohm. The clock and the trim pins swing to
+* pinsupply, the supply of the logic that drives them, so they follow the
+* channel's supply through a ramp.
+vclk  clk_unit  0  pulse(0 1 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
+bclk  clk_src   0  v = v(pinsupply) * v(clk_unit)
+rclk  clk_src   clk  50
 
-vcc0  ccode0  0  {vdd * (cc_code - 2 * floor(cc_code / 2))}
-vcc1  ccode1  0  {vdd * (floor(cc_code / 2) - 2 * floor(cc_code / 4))}
-vcc2  ccode2  0  {vdd * (floor(cc_code / 4) - 2 * floor(cc_code / 8))}
-vcc3  ccode3  0  {vdd * (floor(cc_code / 8) - 2 * floor(cc_code / 16))}
-vcc4  ccode4  0  {vdd * (floor(cc_code / 16) - 2 * floor(cc_code / 32))}
-vcc5  ccode5  0  {vdd * floor(cc_code / 32)}
-vrc0  rcode0  0  {vdd * (rc_code - 2 * floor(rc_code / 2))}
-vrc1  rcode1  0  {vdd * (floor(rc_code / 2) - 2 * floor(rc_code / 4))}
-vrc2  rcode2  0  {vdd * (floor(rc_code / 4) - 2 * floor(rc_code / 8))}
-vrc3  rcode3  0  {vdd * floor(rc_code / 8)}
+ecc0  ccode0  0  pinsupply  0  {(cc_code - 2 * floor(cc_code / 2))}
+ecc1  ccode1  0  pinsupply  0  {(floor(cc_code / 2) - 2 * floor(cc_code / 4))}
+ecc2  ccode2  0  pinsupply  0  {(floor(cc_code / 4) - 2 * floor(cc_code / 8))}
+ecc3  ccode3  0  pinsupply  0  {(floor(cc_code / 8) - 2 * floor(cc_code / 16))}
+ecc4  ccode4  0  pinsupply  0  {(floor(cc_code / 16) - 2 * floor(cc_code / 32))}
+ecc5  ccode5  0  pinsupply  0  {floor(cc_code / 32)}
+erc0  rcode0  0  pinsupply  0  {(rc_code - 2 * floor(rc_code / 2))}
+erc1  rcode1  0  pinsupply  0  {(floor(rc_code / 2) - 2 * floor(rc_code / 4))}
+erc2  rcode2  0  pinsupply  0  {(floor(rc_code / 4) - 2 * floor(rc_code / 8))}
+erc3  rcode3  0  pinsupply  0  {floor(rc_code / 8)}
 
 * ----------------------------------------------------------------------------
 * Channel, element and loads
