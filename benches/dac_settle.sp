@@ -9,6 +9,10 @@
 .include benches/lib/element.spice
 
 .param rdesign = 4
+.param cc_code = 31
+.param rc_code = 4
+.csparam cc_codec = {cc_code}
+.csparam rc_codec = {rc_code}
 .param rise    = 100p
 .param cs_elem = 3p
 .param cm_elem = 731f
@@ -154,56 +158,18 @@ alterparam cs_elem = 2p
 alterparam cm_elem = 1e-21
 reset
 
-* Every bit of the trim copy is measured at 5 MHz, and Cc gets the code
-* nearest Cs less one LSB, the rule of the channel benches. Results live in
-* the const plot, because every analysis opens a plot of its own.
+* Cc and Rc at the channel's own trim for this Cs, which benches/dac_settle.py
+* reads on copies of the front end and passes as cc_code and rc_code.
 setplot const
-let csc = 2p
-alter @vcal_in[acmag] = 1
-let capacitance = vector(7)
-ac lin 1 5meg 5meg
-set acplot = $curplot
-let cnow = abs(imag(vcal_vg#branch))/(2*pi*5e6)
-setplot const
-let capacitance[0] = {$acplot}.cnow
-destroy $acplot
-let bit = 1
-foreach source vcal0 vcal1 vcal2 vcal3 vcal4 vcal5
-  setplot const
-  alter $source dc = supply
-  ac lin 1 5meg 5meg
-  set acplot = $curplot
-  let cnow = abs(imag(vcal_vg#branch))/(2*pi*5e6)
-  setplot const
-  let capacitance[bit] = {$acplot}.cnow - capacitance[0]
-  destroy $acplot
-  alter $source dc = 0
-  let bit = bit + 1
-end
-alter @vcal_in[acmag] = 0
-setplot const
-let best = 0
-let error = 1
-let code = 0
-while code < 64
-  let cap = capacitance[0]
-  let rest = code
-  let index = 0
-  while index < 6
-    let cap = cap + capacitance[index + 1]*(rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
-    let index = index + 1
-  end
-  if abs(cap - csc) < error
-    let error = abs(cap - csc)
-    let best = code
-  end
-  let code = code + 1
-end
-let trim = best - 1
-echo "cc_code = $&trim"
+let trim = cc_codec
+let rctrim = rc_codec
 let rest = trim
 foreach source vc0 vc1 vc2 vc3 vc4 vc5
+  alter $source dc = supply*(rest - 2*floor(rest/2))
+  let rest = floor(rest/2)
+end
+let rest = rctrim
+foreach source vr0 vr1 vr2 vr3
   alter $source dc = supply*(rest - 2*floor(rest/2))
   let rest = floor(rest/2)
 end

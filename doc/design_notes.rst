@@ -111,6 +111,31 @@ start-up. It was replaced by a 1.05 times pfet copy against a replica of the
 degenerated core branch, so ``ready`` rises at 93 to 96 % of the final
 current.
 
+2.2 Ready fell back under mismatch
+----------------------------------
+
+With the 1.05 times copy, ``ready`` fell back about 1.2 us after en in one
+mismatch sample of the channel run (section 8.8), and ``bias_startup`` with
+10 fixed-seed mismatch samples at typical showed two samples (2 and 8 of
+the new draw) in which ``ready`` never rose at all: a 5 % margin is about
+one sigma of the mismatch between the pfet copy and the mirror and between
+the replica and XMn2. The copy is now 1.25 times the core current, and a
+weak pfet (XMlatch, 0.42/1 um, gate on the first inverter's output) holds
+``sense`` high once it has risen, until en falls. XMdete and XMdetk pull
+``sense`` down through it. The delay chain that follows, not the
+detector's margin, sets when reset falls.
+
+The bench now dips the supply by 40 mV for 2 us after start-up and counts
+every fall of ``ready`` while en is high (rows ``ready_hold`` and
+``ready_hold_mismatch``), and it pulses en low for 5, 10, 20 and 40 ns
+(row ``en_glitch_hold``). A 5 ns pulse at slow_cold first held reset for
+only 0.39 us against 0.60 us after a power-down, because the 2 um discharge
+switch, driven by a minimum inverter, did not empty the 1.8 pF in time. The
+switch is now 6 um and the en inverter 1/2 um, and the shortest hold is 0.85
+to 0.90 of the power-down hold at every locked and crossed corner
+(``bias_startup``, schematic). All 10 mismatch samples now have no fall of
+``ready``.
+
 3. String DAC and compensation array
 ====================================
 
@@ -1258,7 +1283,8 @@ channel sits in reset (C2 shorted, vg tied to vmain) with the reference and
 divider precharge strings on, which is the quantizer's extra current. The
 ready detector (the 1.05x pfet mirror against the replica of XMn2, then the
 long inverter) has no hysteresis, and with that sample's mismatch its sense
-node falls back past the inverter's threshold once the channel runs. The
-fix, not made yet, is to hold ready once it has risen until en falls, or to
-add positive feedback on the sense node; ``bias_startup`` gets a mismatch
-row with it.
+node falls back past the inverter's threshold once the channel runs. Section
+2.2 gives the fix: a detector margin of 25 % and a latch on the sense node,
+with mismatch rows on ``bias_startup``. With it, ``make mismatch`` (commit 4464837, the
+same three samples) gives 41.6, 42.0 and 41.1 dB, sample 2 included
+(``doc/runs/channel_water_mismatch.txt``).

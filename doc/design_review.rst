@@ -408,9 +408,12 @@ table.
        0.42 um, an en-low pulse of 20 ns at slow_cold emptied it only to
        0.53 V, and reset was held for 85 ns after the bias returned
        instead of about 0.4 us. A 10 ns pulse gave no reset, as before.
-     - The discharge switch is 2 um wide.
-     - None yet. A ``bias_startup`` variant with en-low pulses of 5 to
-       40 ns is listed in ``signoff/pending`` (``en_glitch``).
+     - The discharge switch is 6 um wide and the en inverter drives it
+       within a nanosecond, so a 5 ns pulse empties the capacitor at
+       slow_cold (design notes, section 2.2).
+     - Row ``en_glitch_hold`` (``bias_startup`` with en-low pulses of 5,
+       10, 20 and 40 ns, every corner and every crossed corner): the
+       shortest hold is 0.85 to 0.90 of the hold after a 5 us power-down.
    * - 35
      - low
      - The divider copy's off rail switches leaked into vd at fast_hot and
