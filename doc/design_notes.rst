@@ -321,6 +321,10 @@ input gate keeps the kick on the gates as common mode, so the thresholds now
 move together by -23 to -37 mV at typical (-7 to -21 at slow_cold, -51 to
 -63 at fast_hot) and the integrator absorbs the shift. The spread between
 comparators is 12 to 14 mV, and the resistors add about 0.4 ns of input lag.
+The kick left on v2 at the next decision is read by ``quantizer_kick``,
+with the integrator that drives v2 in the channel and v1 behind the first
+stage's output resistance, at every corner (row ``quantizer_kick``). Inside
+a whole-channel run it is not separated from the loop's own signal on v2.
 
 5.4 Decision time at slow_cold
 ------------------------------
