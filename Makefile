@@ -7,7 +7,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 GDS     := build/gds/compensation_array.gds
 
-.PHONY: all tone test signoff bench startup trim_sweep overload ripple mismatch crossed harmonics cs_sweep layout ci clean
+.PHONY: all tone test signoff bench startup trim_sweep trim_sweep_gel overload ripple mismatch crossed harmonics cs_sweep layout ci clean
 
 all: test
 
@@ -34,6 +34,12 @@ startup: $(GDS)
 trim_sweep: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_cc_$(CORNER).txt --at ccoffset=-1,1
 	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_rc_$(CORNER).txt --at rcoffset=-2,2
+
+# the same sweep with the gel-fit element, its centre included
+GEL := --at cs_elem=1.525p --at cm_elem=563f --at lm_elem=1.56m --at rm_elem=5.9k
+trim_sweep_gel: $(GDS)
+	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_cc_gel_$(CORNER).txt --at ccoffset=-1,0,1 $(GEL)
+	$(PYTHON) scripts/record_run.py channel_water $(CORNER) doc/runs/trim_sweep_rc_gel_$(CORNER).txt --at rcoffset=-2,2 $(GEL)
 
 # burst 6 dB above full scale, then idle: recovery in cycles
 overload: $(GDS)
@@ -71,7 +77,7 @@ cs_sweep: $(GDS)
 	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_$${corner}_cs_3p0.txt \
 	    --at cs_elem=3p || status=1; \
 	  $(PYTHON) scripts/record_run.py channel_water $$corner doc/runs/cs_sweep_$${corner}_gel.txt \
-	    --at cs_elem=1.525p --at cm_elem=563f --at lm_elem=1.56m --at rm_elem=5.9k || status=1; \
+	    $(GEL) || status=1; \
 	done; \
 	exit $$status
 
