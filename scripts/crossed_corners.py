@@ -13,6 +13,7 @@ from pathlib import Path
 
 CONFIG = "corners/crossed.toml"
 RECORD = "doc/runs/crossed_corners.txt"
+RERUN_RECORD = "doc/runs/crossed_corners_rerun.txt"
 OUT = "build/crossed"
 BENCHES = ["ota1_loop", "ota1_noise", "ota2_loop", "comparator_offset",
            "bias_startup", "cc_codes", "dac_settle", "reset_release", "branch_resistance"]
@@ -212,11 +213,22 @@ def record(outcomes, corners, sources="", moved=(), netlist="schematic netlists"
     return "\n".join(lines) + "\n"
 
 
-def main():
+def selection(names):
+    """The benches to run and their record: all of them, or a rerun of some after a change."""
+    unknown = sorted(set(names) - set(BENCHES))
+    if unknown:
+        raise SystemExit(f"crossed_corners.py: no crossed bench {', '.join(unknown)}")
+    if not names or set(names) == set(BENCHES):
+        return BENCHES, RECORD
+    return [bench for bench in BENCHES if bench in names], RERUN_RECORD
+
+
+def main(names=()):
+    benches, target = selection(names)
     corners, rows = plan(CONFIG)
     inputs = sources(CONFIG)
     tree, before = version(inputs), fingerprint(inputs)
-    jobs = [(bench, corner) for corner in corners for bench in BENCHES]
+    jobs = [(bench, corner) for corner in corners for bench in benches]
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {job: pool.submit(run, *job, rows[job[0]], inputs, before) for job in jobs}
         done = {}
@@ -225,14 +237,14 @@ def main():
             print(line_of(done[job]), flush=True)
 
     # bench by bench in the record, whatever order the runs ended in
-    outcomes = [done[(bench, corner)] for bench in BENCHES for corner in corners]
+    outcomes = [done[(bench, corner)] for bench in benches for corner in corners]
     moved = changed(before, fingerprint(inputs))
     text = record(outcomes, corners, tree, moved, netlists(CONFIG))
-    Path(RECORD).parent.mkdir(parents=True, exist_ok=True)
-    Path(RECORD).write_text(text)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(text)
     print(text.rsplit("\n\n", 1)[-1], end="")
     return int(bool(moved) or any(outcome.failures or outcome.missed for outcome in outcomes))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -252,3 +252,23 @@ def test_row_not_measured_is_named():
     outcome = parse_ota2(text, 1)
     assert "row ota2_phase_margin not measured" in outcome.failures
     assert outcome.rows == {}
+
+
+# ----------------------------------------------------------------------------
+# Reruns of some benches
+# ----------------------------------------------------------------------------
+
+def test_selection_of_all_benches_writes_the_main_record():
+    assert crossed.selection([]) == (crossed.BENCHES, crossed.RECORD)
+    assert crossed.selection(list(reversed(crossed.BENCHES))) == (crossed.BENCHES, crossed.RECORD)
+
+
+def test_selection_of_some_benches_keeps_their_order_and_its_own_record():
+    benches, target = crossed.selection(["dac_settle", "bias_startup"])
+    assert benches == ["bias_startup", "dac_settle"]
+    assert target == crossed.RERUN_RECORD != crossed.RECORD
+
+
+def test_selection_of_an_unknown_bench_fails():
+    with pytest.raises(SystemExit, match="channel_tone"):
+        crossed.selection(["bias_startup", "channel_tone"])
