@@ -1289,6 +1289,46 @@ ready detector (the 1.05x pfet mirror against the replica of XMn2, then the
 long inverter) has no hysteresis, and with that sample's mismatch its sense
 node falls back past the inverter's threshold once the channel runs. Section
 2.2 gives the fix: a detector margin of 25 % and a latch on the sense node,
-with mismatch rows on ``bias_startup``. With it, ``make mismatch`` (commit 4464837, the
-same three samples) gives 41.6, 42.0 and 41.1 dB, sample 2 included
-(``doc/runs/channel_water_mismatch.txt``).
+with mismatch rows on ``bias_startup``. With it, ``make mismatch`` (commit
+4464837, the same three samples) gives 41.6, 42.0 and 41.1 dB, sample 2
+included (``doc/runs/channel_water_mismatch.txt``).
+
+8.9 Uncancelled charge at the channel's trim
+--------------------------------------------
+
+``dac_settle`` took Cc by a rule of its own (nearest Cs less one LSB) and Rc
+at a fixed code, so its uncancelled charge (321 to 392 fF of Cs at the end
+of the period) was not the trimmed channel's. It is now a command bench
+(``benches/dac_settle.py``) that trims the array for Cs 2.0 pF with the
+channel's own routine and passes both codes to the deck. The 1- and 3-code
+steps then leave the charges in the following table (schematic DAC and
+first stage with the extracted array, Cs 2.0 pF with its motional branch
+open). A negative charge means that the array delivers more than the
+element takes, because the trim also covers the capacitance on vg's side
+of the feedback network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (Cc, Rc)
+     - 1-code peak, settled (fF)
+     - 3-code peak, settled (fF)
+     - Rc Cc / 2 tau_main
+   * - slow_cold
+     - 31, 1
+     - -89.9, 7.3
+     - -101.5, -73.1
+     - 0.93
+   * - typical
+     - 35, 4
+     - -83.3, -15.6
+     - -86.5, -30.9
+     - 1.11
+   * - fast_hot
+     - 40, 4
+     - -116.2, -81.2
+     - -89.8, -61.0
+     - 1.16
+
+The Cc full-scale settling case keeps Rc at its design code 4.
