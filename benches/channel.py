@@ -64,6 +64,17 @@ def run_ngspice(folder, name, text):
     return result.stdout
 
 
+def run_deck(folder, header, netlist, deck, settings):
+    """A project deck with the sign-off header and netlist, and settings as its last parameters."""
+    body = inline(deck)
+    lines = [f".param {name} = {value}" for name, value in settings.items()]
+    text = re.sub(r"^\.end\s*$", "\n".join(lines) + "\n.end", body, count=1, flags=re.M)
+    if text == body:
+        raise MeasureError(f"{deck} has no .end line")
+    first, rest = text.split("\n", 1)
+    return run_ngspice(folder, Path(deck).stem, f"{first}\n.include {header}\n.include {netlist}\n{rest}\n")
+
+
 # ----------------------------------------------------------------------------
 # Trim copy of the compensation array
 # ----------------------------------------------------------------------------
@@ -238,15 +249,9 @@ def main():
     print(f"rc_product_ns = {1e9 * product:.4f}")
 
     # the trim, the element and the record go last, so they win over the deck's defaults
-    body = inline(deck)
-    settings = [f".param cc_code = {cc}", f".param rc_code = {rc}"]
-    settings += [f".param {name} = {value}" for name, value in element.items()]
-    settings += [f".param {name} = {value}" for name, value in zip(("ncycles", "tone_bin", "tone_dbfs"), record)]
-    text = re.sub(r"^\.end\s*$", "\n".join(settings) + "\n.end", body, count=1, flags=re.M)
-    if text == body:
-        raise MeasureError(f"{deck} has no .end line")
-    first, rest = text.split("\n", 1)
-    run_ngspice(folder, deck.stem, f"{first}\n.include {header}\n.include {netlist}\n{rest}\n")
+    settings = {"cc_code": cc, "rc_code": rc, **element}
+    settings.update(zip(("ncycles", "tone_bin", "tone_dbfs"), record))
+    run_deck(folder, header, netlist, deck, settings)
 
     sys.stdout.flush()
     importlib.import_module(f"benches.post.{deck.stem}").main()

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -29,13 +28,7 @@ def main():
     print(f"trim_cc_code = {cc}")
     print(f"trim_rc_code = {rc}")
 
-    body = channel.inline(DECK)
-    settings = f".param cc_code = {cc}\n.param rc_code = {rc}\n.end"
-    text = re.sub(r"^\.end\s*$", settings, body, count=1, flags=re.M)
-    if text == body:
-        raise MeasureError(f"{DECK} has no .end line")
-    first, rest = text.split("\n", 1)
-    channel.run_ngspice(folder, "dac_settle", f"{first}\n.include {header}\n.include {netlist}\n{rest}\n")
+    channel.run_deck(folder, header, netlist, DECK, {"cc_code": cc, "rc_code": rc})
 
     sys.stdout.flush()
     return dac_settle.main()
