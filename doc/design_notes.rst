@@ -1396,11 +1396,11 @@ codes Cc, Rc) are given in the following table.
 At slow_cold the rule gives Rc code 1, so Rc two codes under is code -1,
 which the bench refuses (``doc/runs/trim_sweep_rc_slow_cold.txt``), and Rc
 one code under was run instead. The rule is the best of its five cases for
-the water fit at typical and the gel fit at typical, and within 1.3 dB of
+the water fit at typical and the gel fit at typical, and within 1.6 dB of
 the best Cc at slow_cold. At fast_hot both fits gain 2.3 to 2.5 dB one Cc
 code over the rule, and the gel fit at slow_cold gains 2.2 dB two Rc codes
 over it. Every case of the rule is at 38.7 dB or more, and Rc two codes
-over costs 5 to 9 dB for the water fit, so Rc is the sharper of the two.
+over costs 6 to 9 dB for the water fit, so Rc is the sharper of the two.
 Single 512-cycle figures scatter by a few dB, so no rule change is made on
 these runs. The production trim, which ranks the idle channel's in-band
 noise for every Cc code, is the behavioural model's work and replaces this
