@@ -105,8 +105,10 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - vg follows vdd/2 while the foil is at vss, so supply ripple in band
        reaches the element as an echo of half its amplitude.
      - The datasheet states the in-band ripple limit (about 1 mV peak).
-     - Not built yet: the ripple runs on the model and on transistors, and
-       the datasheet.
+     - ``make ripple`` on transistors at every corner (idle channel, 1 mV
+       at 5 MHz on the supply): a spur of -56.1, -53.6 and -41.5 dBFS at
+       typical, slow_cold and fast_hot, recorded in ``doc/runs``. The
+       model's ripple run and the datasheet are not built yet.
    * - 11
      - medium
      - The coefficients that stay stable over trim residue, delay, DAC time
@@ -127,8 +129,10 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - medium
      - Recovery from an input above full scale could not be settled by hand.
      - Overload recovery is shown, not assumed.
-     - Not built yet: a channel run with a burst 6 dB above full scale, then
-       an idle input, back to normal codes within 64 cycles.
+     - ``make overload`` (a burst 6 dB above full scale, then an idle
+       input): back to the idle codes within 49 cycles at typical and 33 at
+       fast_hot, but within 96 at slow_cold against 64, listed in
+       ``signoff/pending`` (``overload_recovery``).
    * - 14
      - high
      - Rc held at one code while Cc is searched leaves the compensation lag
