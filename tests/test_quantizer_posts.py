@@ -185,3 +185,48 @@ def test_threshold_errors_garbled_fails(tmp_path):
         quantizer_thresholds.threshold_errors(path)
     with pytest.raises(MeasureError):
         quantizer_thresholds.worst_error([])
+
+
+def test_tap_drift_known_answer_in_either_order(tmp_path):
+    path = tmp_path / "taps.txt"
+    early = np.array([0.596, 0.697, 0.798, 0.901, 1.002, 1.102, 1.202])
+    change = np.array([-0.12e-3, 0.05e-3, 0, 0.02e-3, -0.04e-3, 0.08e-3, 0.01e-3])
+    for order in (1, -1):
+        write_table(path, range(1, 8), early, early + change[::order])
+        assert quantizer_thresholds.tap_drift(path) == pytest.approx(0.12e-3, abs=1e-9)
+
+
+def test_tap_drift_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "taps.txt"
+    write_table(path, range(1, 8), [0.6] * 7)
+    with pytest.raises(MeasureError, match="columns"):
+        quantizer_thresholds.tap_drift(path)
+    with pytest.raises(MeasureError, match="missing"):
+        quantizer_thresholds.tap_drift(tmp_path / "absent.txt")
+
+
+def write_threshold_run(folder, errors, change):
+    write_table(folder / "thresholds.txt", range(1, 8), errors)
+    early = 0.6 + 0.1 * np.arange(7)
+    write_table(folder / "taps.txt", range(1, 8), early, early + np.asarray(change))
+
+
+def test_thresholds_main_reports_worst_and_drift(tmp_path, monkeypatch, capsys):
+    errors = [-3.6e-3, -3.0e-3, -2.2e-3, 1.5e-3, 2.0e-3, 2.2e-3, 2.4e-3]
+    change = [0.1e-3, 0, 0, 0, 0, 0, -0.05e-3]
+    write_threshold_run(tmp_path, errors, change)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert quantizer_thresholds.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["threshold_error_mv"]) == pytest.approx(3.6)
+    assert float(printed["threshold_k1_mv"]) == pytest.approx(-3.6)
+    assert float(printed["threshold_k7_mv"]) == pytest.approx(2.4)
+    assert float(printed["tap_drift_mv"]) == pytest.approx(0.1)
+
+
+def test_thresholds_main_unsettled_or_missing_taps_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_threshold_run(tmp_path, [1e-3] * 7, [0, 0, 0.4e-3, 0, 0, 0, 0])
+    assert quantizer_thresholds.main() == 1
+    (tmp_path / "taps.txt").unlink()
+    assert quantizer_thresholds.main() == 1
