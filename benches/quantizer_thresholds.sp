@@ -6,10 +6,12 @@
 
 .param period = 8.3333n
 
-* The taps settle under the comparators' kick with a time constant of about
-* 11 cycles, so the first staircase waits 30 idle cycles. Each bisection step
-* is one staircase of 8 cycles, and the taps stay kicked between steps.
-.param warmup = 30
+* The taps settle under the comparators' kick, and at the start under the
+* kick cancellation's own step, with a time constant of about 10 cycles. The
+* first staircase therefore waits 40 idle cycles (30 left 0.3 mV of drift at
+* slow_cold). Each bisection step is one staircase of 8 cycles, and the taps
+* stay kicked between steps.
+.param warmup = 40
 .param steps  = 12
 .param first  = {2n + warmup*period}
 .param stair  = {8*period}

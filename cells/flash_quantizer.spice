@@ -37,6 +37,31 @@ xcmp6  v2  ref6  clkbuf  t6  tb6  vdd  vss  strongarm_comparator_n
 xcmp7  v2  ref7  clkbuf  t7  tb7  vdd  vss  strongarm_comparator_n
 
 * ----------------------------------------------------------------------------
+* Kick cancellation
+* ----------------------------------------------------------------------------
+
+* Each comparator moves a gate charge through its tap at both clock edges,
+* and the string returns it only over tens of cycles, so the taps sat 4.4 mV
+* low (pfet cells) and 1.2 to 2.1 mV high (nfet cells) at the decision. A
+* small MIM from each tap to an inverted (pfet cells) or a buffered (nfet
+* cells) copy of the clock moves the opposite charge at the same edges.
+* These devices stay after the comparators, so that the fixed-seed mismatch
+* draws of the cells above are kept.
+xkc1n  clkc   clkbuf vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkc1p  clkc   clkbuf vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xkc2n  clkd   clkc   vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkc2p  clkd   clkc   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* 13 fF and 7.6 fF
+xkd1   ref1   clkc   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xkd2   ref2   clkc   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xkd3   ref3   clkc   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xkd4   ref4   clkd   sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xkd5   ref5   clkd   sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xkd6   ref6   clkd   sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xkd7   ref7   clkd   sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+
+* ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
 
