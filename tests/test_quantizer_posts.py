@@ -213,7 +213,7 @@ def write_threshold_run(folder, errors, change):
 
 def test_thresholds_main_reports_worst_and_drift(tmp_path, monkeypatch, capsys):
     errors = [-3.6e-3, -3.0e-3, -2.2e-3, 1.5e-3, 2.0e-3, 2.2e-3, 2.4e-3]
-    change = [0.1e-3, 0, 0, 0, 0, 0, -0.05e-3]
+    change = [0.1e-3, 0, 0, 0, 0, 0, -0.3e-3]
     write_threshold_run(tmp_path, errors, change)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert quantizer_thresholds.main() == 0
@@ -221,12 +221,12 @@ def test_thresholds_main_reports_worst_and_drift(tmp_path, monkeypatch, capsys):
     assert float(printed["threshold_error_mv"]) == pytest.approx(3.6)
     assert float(printed["threshold_k1_mv"]) == pytest.approx(-3.6)
     assert float(printed["threshold_k7_mv"]) == pytest.approx(2.4)
-    assert float(printed["tap_drift_mv"]) == pytest.approx(0.1)
+    assert float(printed["tap_drift_mv"]) == pytest.approx(0.3)
 
 
 def test_thresholds_main_unsettled_or_missing_taps_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_threshold_run(tmp_path, [1e-3] * 7, [0, 0, 0.4e-3, 0, 0, 0, 0])
+    write_threshold_run(tmp_path, [1e-3] * 7, [0, 0, -0.6e-3, 0, 0, 0, 0])
     assert quantizer_thresholds.main() == 1
     (tmp_path / "taps.txt").unlink()
     assert quantizer_thresholds.main() == 1

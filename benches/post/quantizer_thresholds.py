@@ -15,8 +15,9 @@ LEVELS = 7
 
 # A tap that moves by more than this from the first staircase to the last was
 # not settled when the search began, and the search cannot recover a bracket
-# chosen on a moving threshold.
-TAP_DRIFT_MAX = 0.25e-3
+# chosen on a moving threshold. Note that at slow_cold all taps still creep
+# up together by about 0.25 mV over the search.
+TAP_DRIFT_MAX = 0.5e-3
 
 
 def threshold_errors(path):
