@@ -7,10 +7,9 @@
 .param period = 8.3333n
 
 * The taps settle under the comparators' kick, and at the start under the
-* kick cancellation's own step, with a time constant of about 10 cycles. The
-* first staircase therefore waits 40 idle cycles (30 left 0.3 mV of drift at
-* slow_cold). Each bisection step is one staircase of 8 cycles, and the taps
-* stay kicked between steps.
+* kick cancellation's own step, with a time constant of about 10 cycles, so
+* the first staircase waits 40 idle cycles. Each bisection step is one
+* staircase of 8 cycles, and the taps stay kicked between steps.
 .param warmup = 40
 .param steps  = 12
 .param first  = {2n + warmup*period}
