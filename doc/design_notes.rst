@@ -386,9 +386,8 @@ its mismatch samples, worst 19.8 mV with 1 pF, would have reached about
 20.6 mV settled. With 3 pF a tap the settled shifts are 3.6, 3.0 and 2.1 mV
 low and 1.7 to 2.5 mV high, reached after about 30 cycles, and the tap
 decoupling is now 3 pF (38 x 38 um MIM, about 10 100 um2 for the seven). The
-bench still takes each comparator within its first seven cycles; a warm-up
-of some 30 cycles before the staircase would measure the settled taps, at
-about three times the run time. With 3 pF the bench gives 1.42, 1.02 and
+bench then took each comparator within its first seven cycles, before the
+taps had settled (section 5.10 gives the settled reading). With 3 pF the bench gives 1.42, 1.02 and
 2.52 mV at typical, slow_cold and fast_hot, and 18.9 mV in the worst of its
 10 typical mismatch samples; ``quantizer_kick`` leaves 1.63, 1.87 and
 0.98 mV on v2 and the quantizer takes 0.235 mW at typical.
@@ -406,8 +405,90 @@ precharge string added devices to the ladder, so the fixed-seed draw of
 every sample changed, and the row had kept only 1.1 mV of margin
 (``quantizer_thresholds_settled``). The pfet comparator cells have an
 offset sigma of 8.35 mV (``comparator_offset``), the same order as the
-spread, but the share of each source in sample 7 is not analysed. No fix is
-made yet, and the row is listed in ``signoff/pending``.
+spread. Sections 5.10 to 5.13 give the settled reading, the share of each
+source and the fix.
+
+5.10 Settled thresholds in quantizer_thresholds
+-----------------------------------------------
+
+The testbench holds v2 below threshold 1 for 40 idle cycles and then runs
+a bisection in one transient: twelve staircases of eight cycles, in which a
+testbench integrator moves trial level k after comparator k has decided.
+The taps therefore stay kicked all through the search. A 60-cycle warm-up
+and a 10 ps step each changed no threshold by more than 31 uV. The post
+refuses a run in which a tap's average moves by more than 0.5 mV from the
+first staircase to the last (0.04 to 0.27 mV on the landed cells, the most
+at slow_cold, where all taps creep up together for a reason not found). A
+run takes 84 s of one core, against 62 s before. On the previous cells the
+settled reading is 3.61 mV at typical and 24.52 mV in the worst mismatch
+sample (sample 7, threshold 1), against 20.48 mV from the old bench.
+
+A numeric parameter written in braces inside a B-source expression is
+substituted as text, so ``x/{8*period}`` became ``x/8*period``. The deck
+uses bare parameter names there.
+
+5.11 Sources of the threshold mismatch
+--------------------------------------
+
+Mismatch was switched off in one cell at a time (``mismatch_factor = 0``
+inside the subcircuit, which keeps every other draw). In sample 7 threshold
+1 reads -3.6 mV without mismatch, -22.2 mV from comparator 1 and +1.2 mV
+from the ladder. In the pfet cell one input device's threshold moves the
+comparator's threshold by only 0.5 to 0.6 mV per mV, the cross-coupled
+pfets by 0.28 to 0.30 mV/mV and the cross-coupled nfets by 0.10 mV/mV, so
+the latch outweighed the input pair. The ladder's 0.35 um units gave 3.4 to
+3.7 mV sigma a tap, much of it from their contact heads. In the nfet cell
+the input pair dominates (0.97 mV/mV).
+
+5.12 Larger input pairs
+-----------------------
+
+Pairs of 32/0.35 um (pfet cell) and 24/0.15 um (nfet cell) doubled the
+kick. The systematic error at threshold 1 went to -8.2 mV, the worst sample
+to 26.0 mV, the kick left on v2 to 23.0 mV at typical and the quantizer's
+power to 0.326 mW. Cross-coupled pfets of 3/0.3 um raised the decision time
+to 2.25 ns at slow_cold. Neither change was kept.
+
+5.13 Kick cancellation and latch sizing
+---------------------------------------
+
+A 13 fF MIM from each pfet-cell tap to an inverted copy of the clock, and a
+7.6 fF MIM from each nfet-cell tap to a buffered copy, move the opposite
+charge at the same edges. The systematic threshold error falls from 3.61 to
+0.61 mV at typical (2.89 mV at slow_cold, 2.05 mV at fast_hot). These
+devices stand after the comparators in ``flash_quantizer``, so the
+fixed-seed draws of the other cells are kept and the samples compare one to
+one. The cross-coupled pfets of the pfet cell are 6 um wide and its
+cross-coupled nfets 2 um, and the ladder units are res_high_po_1p41, 27.73
+um long (0.7 mV sigma a tap). The results are given in the following table
+(schematic, 10 fixed-seed samples for the mismatch row).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - quantizer_thresholds_mismatch, worst of 10 samples
+     - 24.52 mV (settled reading)
+     - 15.92 mV
+   * - comparator_offset, sigma of 30 samples
+     - 8.35 mV
+     - 5.80 mV
+   * - comparator_decision, slow_cold
+     - 0.862 ns
+     - 0.927 ns
+   * - quantizer_kick, slow_cold / typical / fast_hot
+     - 1.87 / 1.63 / 0.96 mV
+     - 1.85 / 1.09 / 0.23 mV
+   * - quantizer_power, typical
+     - 0.229 mW
+     - 0.282 mW
+
+The decision time at slow_cold keeps 73 ps of margin. The worst samples
+after the change come from one comparator each (15.4 and -15.9 mV at
+threshold 1 in samples 8 and 7, 15.9 mV at threshold 5 in sample 4), as
+read from the ladder's operating points and the run without mismatch.
 
 6. Testbenches
 ==============
