@@ -713,6 +713,13 @@ started, because it would not have ended within the time left. The recorder
 of that run was stopped early by mistake, so the failure is kept here and in
 ``signoff/pending`` (``channel_startup_run``) rather than in ``doc/runs``.
 
+The ramp is now a raised cosine over the same 100 us, so its slope is zero
+at both ends, and the clock and the trim pins swing to the ramping supply
+(node pinsupply of the fixture). ``make startup`` on commit 4464837 ran
+through at typical in 76 minutes of one core: 44.1 dB before the 40 mV step
+and 41.9 dB after it, codes 3.54 and 3.53 on average, steps of at most two
+codes (``doc/runs/channel_startup_typical.txt``). Only typical was run.
+
 7. Whole channel at the corners
 ===============================
 

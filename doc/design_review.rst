@@ -66,10 +66,11 @@ not built yet names that part, and the part stands in ``signoff/pending``.
        a 40 mV supply step, leaves the loop railed.
      - Rf across Cf gives vg its DC path.
      - ``make startup``: the channel with vdd ramped from 0 over 100 us and
-       en tied to vdd, then the tone, and a 40 mV supply step mid-run. The
-       run takes about four hours of one core, so it is a make target whose
-       result is recorded in ``doc/runs``. It has not been run yet and
-       stands in ``signoff/pending``.
+       en tied to vdd, then the tone, and a 40 mV supply step mid-run, a
+       make target whose result is recorded in ``doc/runs``. On commit
+       4464837 at typical (76 minutes of one core) the tone gives 44.1 dB
+       before the step and 41.9 dB after it, with a code mean of 3.54 and
+       3.53.
    * - 6
      - medium
      - OTA1's open-loop gain is only 34 to 36 dB, so its loop gain at 5 MHz
@@ -277,7 +278,8 @@ that covers it. Findings whose fix is not in the channel yet stand in
        asserted from the start of a ramp, and ready rises once the bias
        has settled (1.44 V at typical).
      - ``bias_startup`` prints ``ready_us`` (every corner); ``make
-       startup`` is listed in ``signoff/pending``.
+       startup`` at typical (finding 5) converts at 44.1 dB after the
+       ramp.
 
 3. Review of the fast vmain and the two-port trim
 =================================================
