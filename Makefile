@@ -26,7 +26,7 @@ test:
 signoff: $(GDS)
 	signoff run $(CONFIG)
 
-# supply ramp and step, about four hours of one core, recorded in doc/runs
+# supply ramp and step, about 80 minutes of one core, recorded in doc/runs
 startup: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_startup $(CORNER) doc/runs/channel_startup_$(CORNER).txt
 
