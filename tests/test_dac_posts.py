@@ -267,6 +267,51 @@ def test_node_density_known_answer(tmp_path):
     assert density == pytest.approx(3e-9, rel=1e-4)
 
 
+def vcomp_record(string=12e-9, switches=4e-9, buffer=20e-9):
+    """Densities at vcomp with one device a group, a silent vmain tap and a bias device."""
+    devices = {
+        "onoise_r.xdac.xrs13.x0.rbody": string,
+        "onoise.m.xdac.xmt4an.msky130_fd_pr__nfet_01v8_lvt": switches,
+        "onoise.m.xdac.xmina.msky130_fd_pr__pfet_01v8_lvt": buffer * math.sqrt(0.5),
+        "onoise_r.xdac.xrtf.x0.rbody": buffer * math.sqrt(0.5),
+        "onoise_r.xdac.xrd1a.x0.rbody": 3e-9,
+    }
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    vectors = {"frequency": FREQ, "inoise_spectrum": np.full(FREQ.size, total),
+               "onoise_spectrum": np.full(FREQ.size, total)}
+    vectors.update({name: np.full(FREQ.size, value) for name, value in devices.items()})
+    return vectors
+
+
+def test_vcomp_groups_known_shares(tmp_path):
+    path = tmp_path / "vcomp.raw"
+    write_raw(path, vcomp_record())
+    vectors = frontend_noise.read_raw(path)
+    groups = frontend_noise.vcomp_groups(vectors)
+    assert groups["string"] == pytest.approx(12e-9, rel=1e-4)
+    assert groups["switches"] == pytest.approx(4e-9, rel=1e-4)
+    assert groups["buffer"] == pytest.approx(20e-9, rel=1e-4)
+    node = frontend_noise.node_density(vectors, frontend_noise.VCOMP_NODE, exclude=frontend_noise.VMAIN_TAP)
+    assert node == pytest.approx(math.sqrt(12 ** 2 + 4 ** 2 + 20 ** 2) * 1e-9, rel=1e-4)
+
+
+def test_vcomp_groups_keep_the_groups_apart(tmp_path):
+    path = tmp_path / "vcomp.raw"
+    write_raw(path, vcomp_record(string=2e-9, switches=30e-9, buffer=5e-9))
+    groups = frontend_noise.vcomp_groups(frontend_noise.read_raw(path))
+    assert groups["switches"] > groups["buffer"] > groups["string"]
+    assert groups["switches"] == pytest.approx(30e-9, rel=1e-4)
+
+
+def test_vcomp_groups_refuse_a_record_without_the_string(tmp_path):
+    vectors = vcomp_record()
+    del vectors["onoise_r.xdac.xrs13.x0.rbody"]
+    path = tmp_path / "vcomp.raw"
+    write_raw(path, vectors)
+    with pytest.raises(MeasureError, match="no device"):
+        frontend_noise.vcomp_groups(frontend_noise.read_raw(path))
+
+
 def test_read_raw_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         frontend_noise.read_raw(tmp_path / "absent.raw")

@@ -19,7 +19,16 @@ F_HIGH = 7e6
 # the divider's enable switches
 VMAIN_TAP = re.compile(r"^xdac\.(xrd|xrf|xmdiv)")
 VCOMP_PATH = re.compile(r"^(xdac|xarray)\.")
+VCOMP_NODE = re.compile(r"^xdac\.")
 FIRST_STAGE = re.compile(r"^xfirst\.")
+
+# vcomp's node noise by source: the string and its enable switch, the tap
+# switches, and the buffer with its bias
+VCOMP_GROUPS = {
+    "string": re.compile(r"^xdac\.(xrs|xmstr)"),
+    "switches": re.compile(r"^xdac\.xmt\d"),
+    "buffer": re.compile(r"^xdac\.(?!xrs|xmstr|xmt\d)"),
+}
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$")
 RES_TOTAL = re.compile(r"^onoise_r\.(.+)$")
@@ -130,13 +139,21 @@ def node_density(vectors, pattern, exclude=None):
     return measure.band_average_density(vectors["frequency"], np.sqrt(power), F_LOW, F_HIGH)
 
 
+def vcomp_groups(vectors):
+    """Band-averaged density at vcomp from each source group, vmain's tap left out."""
+    return {name: node_density(vectors, pattern, exclude=VMAIN_TAP)
+            for name, pattern in VCOMP_GROUPS.items()}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         figures = echo_figures(read_raw(folder / "frontend_noise.raw"))
         figures["noise_vmain_source_nv"] = node_density(read_raw(folder / "frontend_vmain.raw"), VMAIN_TAP)
-        figures["noise_vcomp_node_nv"] = node_density(
-            read_raw(folder / "frontend_vcomp.raw"), re.compile(r"^xdac\."), exclude=VMAIN_TAP)
+        vcomp = read_raw(folder / "frontend_vcomp.raw")
+        figures["noise_vcomp_node_nv"] = node_density(vcomp, VCOMP_NODE, exclude=VMAIN_TAP)
+        for name, value in vcomp_groups(vcomp).items():
+            figures[f"noise_vcomp_{name}_nv"] = value
     except measure.MeasureError as error:
         print(f"frontend_noise: {error}", file=sys.stderr)
         return 1
