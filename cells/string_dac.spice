@@ -95,7 +95,7 @@ XMt7p      s19    tb7    selc   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.3
 * ----------------------------------------------------------------------------
 
 XMbd       ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 5 uA diode
-XMbtn      btail  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 5 uA, the tail's reference
+XMbtn      btail  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 2.5 uA, the tail's reference
 XMbtp      btail  btail  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ unit of the tail; L = 1 um holds the tail near 50 uA at fast_hot
 XMbqn      bq     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58  
 XMbqp      bq     bq     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2.7   l=0.2  ad=0.783  as=0.783  pd=5.98   ps=5.98    $ same L as the pull-up, which rests near 28 uA
@@ -118,28 +118,27 @@ XMoffy     y      en     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.1
 * resistance is 70 to 90 Ohm in band. Because vmain is divided from the vcomp
 * node, this resistance is common to both paths and does not enter Rc Cc.
 *
-* The input stage sets vcomp's noise. The pair and the mirror each give 12 to
-* 18 nV/rtHz, and both are held by headroom at code 0, fast_hot, where pair A's
+* The input stage sets most of vcomp's noise (mirror 16 to 20 nV/rtHz, pair
+* 11 to 13). Both are held by headroom at code 0, fast_hot, where pair A's
 * drain (the mirror's Vgs) must stay one Vdsat under its gate plus Vth. A wider
 * pair or a narrower, longer mirror pushes pair A into triode there, and the
-* code 0 step grows by several percent. A degenerated or larger mirror halves
-* its noise but slows the ma node, and the 7-code step then settles in 17 to
-* 20 ns.
+* code 0 step grows by several percent. A degenerated mirror halves its noise,
+* but the 7-code step then settled in 17 to 20 ns, so the mirror stays plain.
 
 * input stage, 41 uA
-XMtail     tail   tailg  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58   m=8   $ 8 units; at 30 uA the 7-code step settled 5 ns later
+XMtail     tail   tailg  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58   m=16  $ 16 units; at 30 uA the 7-code step settled 5 ns later
 XMina      ma     vcomp  tail   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58   $ bodies on vdd, so Vth rises at low inputs and keeps x above the pull-down's Vgs
 XMinb      x      selc   tail   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58 
 XMmira     ma     ma     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=4.5   l=0.5  ad=1.305  as=1.305  pd=9.58   ps=9.58    $ low Vgs for pair A's drain at code 0, fast_hot
 XMmirb     x      ma     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=4.5   l=0.5  ad=1.305  as=1.305  pd=9.58   ps=9.58  
 
-* The tail mirror multiplies its reference's noise by 8, and the pair passes
+* The tail mirror multiplies its reference's noise by 16, and the pair passes
 * part of it to vcomp. Rtf and Ctf (0.8 MHz) filter the tail gate. Rtf is
 * shorted while precharge is high, so the tail is up at reset release. Ctf
-* is slewed from vdd by the reference alone after en, and with 1 pF and a
-* 2.5 uA reference vcomp came up 0.2 us late.
-XRtf       btail  tailg  vss    sky130_fd_pr__res_high_po_0p35 l=430    $ 400 kOhm
-XCtf       vdd    tailg  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8    $ 0.5 pF
+* is slewed from vdd by the reference alone after en, so it is kept small.
+* With 1 pF vcomp came up 0.2 us late.
+XRtf       btail  tailg  vss    sky130_fd_pr__res_high_po_0p35 l=860    $ 800 kOhm
+XCtf       vdd    tailg  sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2    $ 0.25 pF
 XMtfb      btail  prechargeb tailg  vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
 
 * class-AB output, 28 uA at rest
