@@ -115,10 +115,10 @@ XMoffy     y      en     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.1
 * directly, and the pull-up gate y follows x through Cab, so both swing
 * together for large steps. Rab holds the rest current of the pull-up at the
 * bq mirror; the Rab Cab corner (0.8 MHz) lies below the band. The output
-* resistance is 70 to 90 Ohm in band. Because vmain is divided from the vcomp
+* resistance is 72 to 81 Ohm in band. Because vmain is divided from the vcomp
 * node, this resistance is common to both paths and does not enter Rc Cc.
 *
-* The input stage sets most of vcomp's noise (mirror 16 to 20 nV/rtHz, pair
+* The input stage sets most of vcomp's noise (mirror 17 to 20 nV/rtHz, pair
 * 11 to 13). Both are held by headroom at code 0, fast_hot, where pair A's
 * drain (the mirror's Vgs) must stay one Vdsat under its gate plus Vth. A wider
 * pair or a narrower, longer mirror pushes pair A into triode there, and the
