@@ -210,8 +210,14 @@ judge and is not a transistor row.
 TG pairs that meet 1 kOhm at slow_cold mid-rail are 4 to 8 times wider than
 the 2/2 um pairs used, and their junction charge lengthens the string's
 recovery after every code change. With buffered taps the pairs drive only a
-gate, so the resistance sets no time constant of its own. The row
-``dac_tg_ron`` stays unmet and listed.
+gate, so the resistance sets no time constant of its own. Three attempts
+at the row on the string of section 3.10 (``doc/attempts/dac_tg_ron_1.txt``
+to ``dac_tg_ron_3.txt``: 24/24 um pairs, pfets in wells of their own with
+8/8 um pairs, and pairs sized for each tap's level) reached 1.29 to 3.0
+kOhm at slow_cold, and the wide pairs' junctions on selc stretched the
+7-code step to 24 to 46 ns with 17 to 44 mV of history. At codes 5 and 6
+both devices of a pair are weak at 1.62 V and 0 C. The row ``dac_tg_ron``
+stays unmet and listed.
 
 3.9 Third DAC: a fast vmain from a compensated divider
 ------------------------------------------------------
@@ -231,6 +237,65 @@ vmain steps are within 0.78 % of vdd/36 at every corner. Settling of a
 7-code step with Cc at full scale is still 10 to 14 ns against 6 ns (three
 attempts in ``doc/attempts``), and the 1 um tap pairs reach 4.8 to 29 kOhm,
 because the selected tap drives one gate and wider pairs slow the string.
+
+3.10 Noise of the vcomp path
+----------------------------
+
+The vcomp node carried 32.9 nV/rtHz at typical (``frontend_noise``, 3 to
+7 MHz) against the 7 nV/rtHz line of the noise budget. The device
+contributions put the buffer's nfet mirror first (23 nV/rtHz), then the
+string (17 nV/rtHz, 4kT times the tap's 16.6 kOhm), then the input pair (15
+nV/rtHz). The mirror's gm exceeded the pair's, and its short-channel
+thermal noise factor is about 1.8. The string now carries 35 uA on
+res_high_po_2p85 units of 1.45 kOhm, the tap nfets are 2 um, the pair is
+16/0.5 um at 41 uA and the mirror 4.5/0.5 um. The node carries 25.7, 25.9
+and 28.2 nV/rtHz at slow_cold, typical and fast_hot, and the vcomp path
+16.8, 16.7 and 19.4 nV/rtHz referred to the echo. The front end without the
+element's R gives 30.2, 32.4 and 38.8 nV/rtHz against about 39. The
+string's share follows 4kT x(1-x) vdd/I at the tap, so a 7 nV/rtHz node
+would need about 150 uA in the string alone, and a capacitor on the taps
+turns the selected switch's charge into a code-dependent level error. The
+budget's line is not met and stays listed. Because vmain is divided from
+vcomp, the vcomp path reaches the echo at about 0.63 times its node
+density, not at the 1.7 times that the budget assumed.
+
+The 7-code step now settles in 10.8 to 14.6 ns, against 14.6 to 17.5 ns,
+and the DAC draws 96, 114 and 137 uA at slow_cold, typical and fast_hot
+(``dac_settle``, schematic with the extracted array).
+
+3.11 Degenerated mirror slows vcomp
+-----------------------------------
+
+Source resistors of 5 to 7 kOhm under the mirror halved its noise, but the
+7-code step then settled in 17 to 20 ns instead of 11 ns, the history error
+reached 6 to 10 mV, and pair A's drain rose, so the level at code 0 fell by
+70 mV at typical. A plain mirror was kept.
+
+3.12 Pair in triode at code 0, fast_hot
+---------------------------------------
+
+A mirror of 3/1 or 1.5/1.5 um, or a 32 um pair, put pair A into triode at
+code 0. vcomp then stood 26 to 150 mV under its tap, and the code 0 step
+error reached 5.4 % at fast_hot. A tail at L = 0.5 um did the same, because
+it ran at 65 uA at fast_hot. The mirror is 4.5/0.5 um and the tail 8/1 um.
+
+3.13 Tail noise through the pair
+--------------------------------
+
+With a higher-impedance mirror, the tail's reference noise, mirrored 16
+times, reached vcomp at up to 11 nV/rtHz. The tail gate is filtered by 800
+kOhm and 0.25 pF, and the filter resistor is shorted while precharge is
+high. With 1 pF on a 2.5 uA reference the gate slewed so slowly after en
+that vcomp came up 0.2 us late, and ``dac_start_error`` reached 8.3 mV at
+slow_cold against 2.3 mV.
+
+3.14 Output rest current and tail current
+-----------------------------------------
+
+A pull-up rest current of 16 uA raised ``dac_zout`` to 104 Ohm, so it stays
+at 28 uA. A 31 uA tail lengthened the 7-code step by about 5 ns, so it
+stays at 41 uA. With a 5 uA tail reference the DAC drew 119.8 uA at
+typical, so the reference is 2.5 uA (114.1 uA).
 
 4. Whole channel
 ================
