@@ -54,9 +54,10 @@ mismatch: $(GDS)
 	$(PYTHON) scripts/record_run.py channel_water typical doc/runs/channel_water_mismatch.txt --samples 3 -j 3
 
 # block benches at the crossed corners, recorded in doc/runs; BENCHES="a b"
-# reruns some of them into a record of their own
+# reruns some of them into a record of their own, JOBS runs at once
+JOBS ?= 2
 crossed: $(GDS)
-	$(PYTHON) scripts/crossed_corners.py $(BENCHES)
+	$(PYTHON) scripts/crossed_corners.py -j $(JOBS) $(BENCHES)
 
 # the 5 MHz tone over 1024 cycles (bin 43) at -3 and -20 dBFS, 15 to 25 minutes of one core a run
 harmonics: $(GDS)

@@ -223,13 +223,29 @@ def selection(names):
     return [bench for bench in BENCHES if bench in names], RERUN_RECORD
 
 
-def main(names=()):
+def arguments(words):
+    """Bench names and the number of runs at once (-j N, two by default)."""
+    words, jobs = list(words), PARALLEL
+    if "-j" in words:
+        at = words.index("-j")
+        try:
+            jobs = int(words[at + 1])
+        except (IndexError, ValueError):
+            raise SystemExit("crossed_corners.py: -j takes a whole number") from None
+        if jobs < 1:
+            raise SystemExit("crossed_corners.py: -j takes a whole number") from None
+        del words[at:at + 2]
+    return words, jobs
+
+
+def main(words=()):
+    names, jobs = arguments(words)
     benches, target = selection(names)
     corners, rows = plan(CONFIG)
     inputs = sources(CONFIG)
     tree, before = version(inputs), fingerprint(inputs)
     jobs = [(bench, corner) for corner in corners for bench in benches]
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         futures = {job: pool.submit(run, *job, rows[job[0]], inputs, before) for job in jobs}
         done = {}
         for job, future in futures.items():

@@ -272,3 +272,15 @@ def test_selection_of_some_benches_keeps_their_order_and_its_own_record():
 def test_selection_of_an_unknown_bench_fails():
     with pytest.raises(SystemExit, match="channel_tone"):
         crossed.selection(["bias_startup", "channel_tone"])
+
+
+def test_arguments_take_the_number_of_runs_at_once():
+    assert crossed.arguments([]) == ([], crossed.PARALLEL)
+    assert crossed.arguments(["-j", "5", "dac_settle"]) == (["dac_settle"], 5)
+    assert crossed.arguments(["dac_settle", "-j", "3"]) == (["dac_settle"], 3)
+
+
+@pytest.mark.parametrize("words", [["-j"], ["-j", "two"], ["-j", "0"]])
+def test_arguments_refuse_a_bad_number_of_runs(words):
+    with pytest.raises(SystemExit, match="whole number"):
+        crossed.arguments(words)
