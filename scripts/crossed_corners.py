@@ -239,13 +239,13 @@ def arguments(words):
 
 
 def main(words=()):
-    names, jobs = arguments(words)
+    names, workers = arguments(words)
     benches, target = selection(names)
     corners, rows = plan(CONFIG)
     inputs = sources(CONFIG)
     tree, before = version(inputs), fingerprint(inputs)
     jobs = [(bench, corner) for corner in corners for bench in benches]
-    with ThreadPoolExecutor(jobs) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         futures = {job: pool.submit(run, *job, rows[job[0]], inputs, before) for job in jobs}
         done = {}
         for job, future in futures.items():

@@ -284,3 +284,25 @@ def test_arguments_take_the_number_of_runs_at_once():
 def test_arguments_refuse_a_bad_number_of_runs(words):
     with pytest.raises(SystemExit, match="whole number"):
         crossed.arguments(words)
+
+
+def test_main_reruns_some_benches_into_their_own_record(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(bench, corner, expected, inputs=(), before=None):
+        ran.append((bench, corner))
+        return crossed.Outcome(bench, corner, figures={"x": "1"}, rows={name: ("met", "1") for name in expected})
+
+    monkeypatch.setattr(crossed, "run", fake_run)
+    monkeypatch.setattr(crossed, "plan", lambda config: (["c1", "c2"], {bench: [f"{bench}_row"] for bench in crossed.BENCHES}))
+    monkeypatch.setattr(crossed, "sources", lambda config: [])
+    monkeypatch.setattr(crossed, "version", lambda paths: "commit test")
+    monkeypatch.setattr(crossed, "netlists", lambda config: "schematic netlists")
+    monkeypatch.setattr(crossed, "RERUN_RECORD", str(tmp_path / "rerun.txt"))
+    monkeypatch.setattr(crossed, "RECORD", str(tmp_path / "record.txt"))
+
+    assert crossed.main(["-j", "3", "dac_settle", "bias_startup"]) == 0
+    assert sorted(ran) == [("bias_startup", "c1"), ("bias_startup", "c2"), ("dac_settle", "c1"), ("dac_settle", "c2")]
+    text = (tmp_path / "rerun.txt").read_text()
+    assert "# 4 runs, 0 failed, 0 rows missed" in text
+    assert not (tmp_path / "record.txt").exists()
