@@ -183,8 +183,9 @@ in `doc/runs/`, failures too.
 |---|---|
 | `make bench BENCH=ota1_loop CORNER=slow_cold` | one bench at one corner |
 | `make layout` | the compensation array's GDS into `build/gds/` |
-| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
+| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`; `BENCHES="a b"` reruns some of them into a record of their own, `JOBS=N` runs N at once |
 | `make trim_sweep CORNER=typical` | the tone with Cc one code and Rc two codes either side of the trim |
+| `make trim_sweep_gel CORNER=typical` | the same with the gel-fit element, the trim's own codes included |
 | `make startup` | supply ramp over 100 us with en tied to vdd, then the tone and a 40 mV step |
 | `make overload` | a burst 6 dB above full scale, then idle: cycles to normal codes |
 | `make ripple` | the idle channel with 1 mV at 5 MHz on the supply |
