@@ -93,3 +93,8 @@ def test_ready_that_never_rises_fails(tmp_path, monkeypatch):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert reset_release.main() == 1
+
+
+def test_off_current_flowing_back_counts_by_its_size(tmp_path, monkeypatch, capsys):
+    record(tmp_path, off_current=-0.4e-6)
+    assert figures(tmp_path, monkeypatch, capsys)["off_current_ua"] == pytest.approx(0.4, abs=1e-3)

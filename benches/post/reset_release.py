@@ -20,8 +20,9 @@ def main():
         vdd = float(supply[-1])
         release = measure.first_crossing(time, ready, vdd / 2)
 
-        # en is low until 100 ns
-        off_current = measure.mean_over(time, current, 20e-9, 90e-9)
+        # en is low until 100 ns; a few tenths of a nA can flow back into the
+        # supply, and either way counts
+        off_current = abs(measure.mean_over(time, current, 20e-9, 90e-9))
 
         # means over whole code pairs, so the 3-4 toggle drops out
         def error(level):
