@@ -1559,3 +1559,19 @@ these runs. The production trim, which ranks the idle channel's in-band
 noise for every Cc code, is the behavioural model's work and replaces this
 rule.
 
+8.11 Overload recovery at slow_cold
+-----------------------------------
+
+``make overload`` (a 5 MHz burst 6 dB above full scale for 73 cycles, then
+an idle input) returns to the idle codes 3 and 4 within 49 cycles at
+typical and within 33 to 47 cycles at fast_hot, but within 96 cycles at
+slow_cold on commit 8411e04 and 105 cycles on commit d82b01f, against the
+64 cycles of design review finding 13. After the burst the slow_cold loop
+swings between the end codes, 0 to 7 and back every 20 cycles or so (near
+6 MHz), with v2 at both rails, for about 75 cycles before it falls back to
+small steps. The element alone rings down with 2 L / R = 0.34 us (41
+cycles), so the ringing of the motional branch is part of the recovery, but
+the share of the loop's own large-signal limit cycle at slow_cold has not
+been separated. No design change has been made for it, and it is listed in
+``signoff/pending`` (``overload_recovery``).
+
