@@ -1563,10 +1563,14 @@ rule.
 -----------------------------------
 
 ``make overload`` (a 5 MHz burst 6 dB above full scale for 73 cycles, then
-an idle input) returns to the idle codes 3 and 4 within 49 cycles at
-typical and within 33 to 47 cycles at fast_hot, but within 96 cycles at
-slow_cold on commit 8411e04 and 105 cycles on commit d82b01f, against the
-64 cycles of design review finding 13. After the burst the slow_cold loop
+an idle input) returns to the idle codes within 51 cycles at typical and
+47 cycles at fast_hot, but within 105 cycles at slow_cold (commit d82b01f;
+96 cycles on commit 8411e04), against the 64 cycles of design review
+finding 13. The records of commit d82b01f carry the tag d82b01f-dirty,
+because each rewrote a record that the tree already held, and no source was
+changed. The same runs give a supply-ripple spur of -56.7, -55.4 and -59.5
+dBFS at typical, slow_cold and fast_hot (``make ripple``), against -41.5
+dBFS at fast_hot before the quieter vcomp path. After the burst the slow_cold loop
 swings between the end codes, 0 to 7 and back every 20 cycles or so (near
 6 MHz), with v2 at both rails, for about 75 cycles before it falls back to
 small steps. The element alone rings down with 2 L / R = 0.34 us (41

@@ -107,7 +107,7 @@ not built yet names that part, and the part stands in ``signoff/pending``.
        reaches the element as an echo of half its amplitude.
      - The datasheet states the in-band ripple limit (about 1 mV peak).
      - ``make ripple`` on transistors at every corner (idle channel, 1 mV
-       at 5 MHz on the supply): a spur of -56.1, -53.6 and -41.5 dBFS at
+       at 5 MHz on the supply): a spur of -56.7, -55.4 and -59.5 dBFS at
        typical, slow_cold and fast_hot, recorded in ``doc/runs``. The
        model's ripple run and the datasheet are not built yet.
    * - 11
@@ -131,8 +131,8 @@ not built yet names that part, and the part stands in ``signoff/pending``.
      - Recovery from an input above full scale could not be settled by hand.
      - Overload recovery is shown, not assumed.
      - ``make overload`` (a burst 6 dB above full scale, then an idle
-       input): back to the idle codes within 49 cycles at typical and 33 at
-       fast_hot, but within 96 at slow_cold against 64, listed in
+       input): back to the idle codes within 51 cycles at typical and 47 at
+       fast_hot, but within 105 at slow_cold against 64, listed in
        ``signoff/pending`` (``overload_recovery``).
    * - 14
      - high
