@@ -1570,9 +1570,9 @@ finding 13. The records of commit d82b01f carry the tag d82b01f-dirty,
 because each rewrote a record that the tree already held, and no source was
 changed. The same runs give a supply-ripple spur of -56.7, -55.4 and -59.5
 dBFS at typical, slow_cold and fast_hot (``make ripple``), against -41.5
-dBFS at fast_hot before the quieter vcomp path. After the burst the slow_cold loop
-swings between the end codes, 0 to 7 and back every 20 cycles or so (near
-6 MHz), with v2 at both rails, for about 75 cycles before it falls back to
+dBFS at fast_hot before the quieter vcomp path. After the burst the
+slow_cold loop of commit 8411e04 swings between the end codes, 0 to 7 and
+back every 20 cycles or so (near 6 MHz), with v2 at both rails, for about 75 cycles before it falls back to
 small steps. The element alone rings down with 2 L / R = 0.34 us (41
 cycles), so the ringing of the motional branch is part of the recovery, but
 the share of the loop's own large-signal limit cycle at slow_cold has not
