@@ -1579,3 +1579,37 @@ the share of the loop's own large-signal limit cycle at slow_cold has not
 been separated. No design change has been made for it, and it is listed in
 ``signoff/pending`` (``overload_recovery``).
 
+8.12 Crossed corners after the block changes
+--------------------------------------------
+
+The bias block, the quantizer and the string DAC changed after the crossed
+corners were last run (commit abca36c), so their benches and
+``branch_resistance`` were run again at every crossing of
+``corners/crossed.toml`` (``make crossed JOBS=6 BENCHES="bias_startup
+comparator_offset dac_settle reset_release branch_resistance"``, commit
+3313024, 50 runs, ``doc/runs/crossed_corners_rerun.txt``). Its title line
+was written as ``crossed_corners.txt`` by the script of that commit and was
+corrected to the file's own name when the script was fixed. The OTA and Cc
+benches keep their record of commit abca36c.
+
+The bias rows (``bias_startup``, ``ready_hold``, ``en_glitch_hold``),
+``comparator_decision``, ``dac_zout``, ``ladder_start_error`` and
+``off_current`` are met at every crossing. A first run of the rerun failed
+at slow_cold_1v98, where the off current was -0.6 nA and then 0.6 nA, which
+the sign-off command refused as a negative figure against a lone maximum
+and then as one without its unit's prefix. The post now prints its size,
+and the bench lists the figure as printed. The misses are:
+
+- the DAC's settling and tap resistance at every crossing, as at the
+  locked corners;
+- ``dac_step_main`` at fs_cold_1v62 (7.92 %) and fs_hot_1v98 (4.99 %),
+  against 3.78 % at fs_cold_1v62 before the quieter vcomp path (section
+  3.10), which is a regression of that change at the skewed corners;
+- ``dac_tau_main`` just outside 0.6 to 1 ns at four crossings (0.594 to
+  1.006 ns), which the trim follows;
+- ``dac_start_error`` at fast_cold_1v98 (12.2 mV against 10);
+- ``rc_level_spread`` at six crossings (10.1 to 23.7 %).
+
+No block was mended for these crossings, and they are listed in
+``signoff/pending`` (``crossed_corners``).
+

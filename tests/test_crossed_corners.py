@@ -304,5 +304,6 @@ def test_main_reruns_some_benches_into_their_own_record(tmp_path, monkeypatch):
     assert crossed.main(["-j", "3", "dac_settle", "bias_startup"]) == 0
     assert sorted(ran) == [("bias_startup", "c1"), ("bias_startup", "c2"), ("dac_settle", "c1"), ("dac_settle", "c2")]
     text = (tmp_path / "rerun.txt").read_text()
+    assert text.startswith("# rerun.txt  Block benches at the crossed corners")
     assert "# 4 runs, 0 failed, 0 rows missed" in text
     assert not (tmp_path / "record.txt").exists()
