@@ -33,94 +33,89 @@ loop at 120 MHz.
 
 ## 2. Results
 
-The block rows below come from `signoff run signoff/padprobe.toml` on
-commit 8442c9d, and the channel rows from `channel_water` runs of the same
-commit with the trim that the benches now apply (Cc two codes under the
-least front-end residual, design notes section 8.6), at the typical (tt,
-1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C)
-corners. Every block is a schematic with junction areas and estimated wire
-loads, and the compensation array is its extracted layout in every bench.
-Each figure is the worst over the corners, and the corner that gave it is
-named. The behavioural model is not built, so the model rows are not
-measured. CI's own run of the final commit is given after the table.
+The rows below come from CI's `signoff run signoff/padprobe.toml` on a
+fresh clone of commit d82b01f, at the typical (tt, 1.8 V, 27 C), slow_cold
+(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 85 C) corners. Every block is a
+schematic with junction areas and estimated wire loads, and the
+compensation array is its extracted layout in every bench. The channel
+benches trim the array at each corner (Cc two codes under the least
+front-end residual, design notes section 8.6). Each figure is the worst
+over the corners, and the corner that gave it is named. The behavioural
+model is not built, so the model rows are not measured.
 
 | Row | Bench | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
 | ota1_noise | ota1_noise | <= 8 nV/rtHz | 7.53 | fast_hot | schematic | met |
 | ota1_phase_margin | ota1_loop | >= 55 deg | 106.7 | fast_hot | schematic, array extracted | met |
 | ota1_phase_margin_light | ota1_loop | >= 55 deg | 73.3 | slow_cold | schematic, array extracted | met |
-| ota2_phase_margin | ota2_loop | >= 55 deg | 70.6 | fast_hot | schematic | met |
-| comparator_offset | comparator_offset | sigma <= 12 mV | 8.35 | typical, 30 samples | schematic | met |
-| bias_startup | bias_startup | <= 5 us | 0.245 | slow_cold | schematic | met |
+| ota2_phase_margin | ota2_loop | >= 55 deg | 70.7 | fast_hot | schematic | met |
+| comparator_offset | comparator_offset | sigma <= 12 mV | 5.80 | typical, 30 samples | schematic | met |
+| bias_startup | bias_startup | <= 5 us | 0.229 | slow_cold | schematic | met |
 | cc_dnl | cc_codes | <= 0.5 LSB | 0.122 | slow_cold | extracted | met |
 | cc_monotonic | cc_codes | 1 | 1 | all | extracted | met |
 | cc_span_low | cc_codes | <= 1.2 pF | 0.068 | slow_cold | extracted | met |
 | cc_span_high | cc_codes | >= 3.0 pF | 3.59 | fast_hot | extracted | met |
-| tone_typical | channel_tone | >= 40 dB | 44.2 | typical | schematic, array extracted | met |
-| tone_corners | channel_tone | >= 34 dB | 38.2 | slow_cold | schematic, array extracted | met (44.2 typical, 43.1 fast_hot) |
-| tone_gain | channel_tone | -3 to +1 dB | -0.68 to -0.21 | fast_hot, slow_cold | schematic, array extracted | met |
-| power | channel_tone | <= 1.2 mW | 1.066 | typical | schematic, array extracted | met |
+| tone_typical | channel_tone | >= 40 dB | 41.6 | typical | schematic, array extracted | met |
+| tone_corners | channel_tone | >= 34 dB | 37.4 | slow_cold | schematic, array extracted | met (41.6 typical, 44.8 fast_hot) |
+| tone_gain | channel_tone | -3 to +1 dB | -0.67 to -0.20 | fast_hot, slow_cold | schematic, array extracted | met |
+| power | channel_tone | <= 1.2 mW | 1.140 | typical | schematic, array extracted | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
 | model_agreement | model_agreement | <= 3 dB | | | model | not built |
-| tone_gel (project) | channel_tone | >= 34 dB | 42.0 | typical | schematic, array extracted | met |
-| tone_cs_low (project) | channel_tone | >= 34 dB | 42.9 | typical | schematic, array extracted | met |
-| tone_cs_high (project) | channel_tone | >= 34 dB | 42.1 | typical | schematic, array extracted | met |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 20.9 | slow_cold | schematic, array extracted | missed at slow_cold (8.6 typical, 6.2 fast_hot) |
+| tone_gel (project) | channel_tone | >= 34 dB | 43.2 | typical | schematic, array extracted | met |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 46.0 | typical | schematic, array extracted | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 39.4 | typical | schematic, array extracted | met |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 17.4 | slow_cold | schematic, array extracted | missed at slow_cold (9.7 typical, 11.5 fast_hot) |
 | rc_level_spread (project) | branch_resistance | <= 10 % | 14.4 | slow_cold | schematic, array extracted | missed (13.2 typical, 9.9 fast_hot) |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 17.5 | slow_cold | schematic, array extracted | missed |
-| dac_settle_comp (project) | dac_settle | <= 6 ns | 17.4 | slow_cold | schematic, array extracted | missed |
-| dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.80, 0.08 | fast_hot, slow_cold | schematic | met |
-| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.633 to 0.984 | fast_hot, slow_cold | schematic, array extracted | met |
-| dac_zout (project) | dac_settle | <= 100 Ohm | 96.5 | fast_hot | schematic | met |
-| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 28 986 | slow_cold | schematic | missed |
-| dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 2.12, 2.26, 0.24 | typical, 10 samples | schematic | met |
-| dac_start_error (project) | reset_release | -10 to 10 mV | 9.8 | fast_hot | schematic, array extracted | met |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 14.6 | slow_cold | schematic, array extracted | missed |
+| dac_settle_comp (project) | dac_settle | <= 6 ns | 13.1 | fast_hot | schematic, array extracted | missed |
+| dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.87, 0.08 | typical, slow_cold | schematic | met |
+| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.610 to 0.966 | fast_hot, slow_cold | schematic, array extracted | met |
+| dac_zout (project) | dac_settle | <= 100 Ohm | 80.8 | fast_hot | schematic | met |
+| dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 25 663 | slow_cold | schematic | missed |
+| dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 1.47, 1.56, 0.58 | typical, 10 samples | schematic | met |
+| dac_start_error (project) | reset_release | -10 to 10 mV | 8.8 | fast_hot | schematic, array extracted | met |
 | ladder_start_error (project) | reset_release | -5 to 5 mV | -2.5 | fast_hot | schematic | met |
-| off_current (project) | reset_release | <= 1 uA | 0.55 | fast_hot | schematic, array extracted | met |
-| comparator_decision (project) | comparator_offset | <= 1 ns | 0.862 | slow_cold | schematic | met |
+| off_current (project) | reset_release | <= 1 uA | 0.53 | fast_hot | schematic, array extracted | met |
+| ready_hold, ready_hold_mismatch (project) | bias_startup | 0 falls | 0, 0 | all; typical, 10 samples | schematic | met |
+| en_glitch_hold (project) | bias_startup | >= 0.8 | 0.850 | fast_hot | schematic | met |
+| comparator_decision (project) | comparator_offset | <= 1 ns | 0.927 | slow_cold | schematic | met |
 | comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
-| quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 20.5 | typical, 10 samples | schematic | missed |
-| quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.87, 0.229 | slow_cold, typical | schematic | met |
-| quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 3.27 | fast_hot | schematic | met |
+| quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 15.9 | typical, 10 samples | schematic | met |
+| quantizer_kick, quantizer_power (project) | quantizer_kick | <= 3 mV, <= 0.33 mW | 1.85, 0.282 | slow_cold, typical | schematic | met |
+| quantizer_thresholds (project) | quantizer_thresholds | <= 20 mV | 2.89 | slow_cold | schematic | met |
 | cc_dnl_mismatch (project) | cc_codes | <= 0.5 LSB | 0.107 | typical, 10 samples | schematic | met |
 
 Every missed row and every part not built yet is in `signoff/pending` with
 its reason, and each missed row names its three recorded attempts in
-`doc/attempts`. The channel benches trim the array at each corner: Cc two
-codes under the code whose front-end residual is least, and Rc so that
-Rc Cc is twice vmain's time constant. The codes of each run are printed
-with its figures: Cc 35 and Rc 4 for the water fit at typical, 31 and 1 at
-slow_cold, 40 and 4 at fast_hot. The tone's second harmonic is -35.8 dBc at
-typical, -23.9 dBc at slow_cold and -37.0 dBc at fast_hot (`hd2_dbc`),
-against -21.0 dBc at typical with the previous array. While the channel is
-not ready, precharge strings set the quantizer's references and vmain's
+`doc/attempts`. The pending list also keeps the runs outside CI that miss a
+target of the design review: the overload recovery at slow_cold (105
+cycles against 64), the vcomp path's noise against its budget line, and
+the crossed corners at which the DAC and the branch miss their rows. The
+channel benches trim the array at each corner: Cc two codes under the code
+whose front-end residual is least, and Rc so that Rc Cc is twice vmain's
+time constant. The codes of each run are printed with its figures: Cc 35
+and Rc 4 for the water fit at typical, 31 and 1 at slow_cold, 40 and 4 at
+fast_hot. The tone's second harmonic is -32.0 dBc at typical, -24.5 dBc at
+slow_cold and -32.5 dBc at fast_hot (`hd2_dbc`). While the channel is not
+ready, precharge strings set the quantizer's references and vmain's
 divider, so the loop starts within range at every corner (design notes,
-section 7.5).
+section 7.5), and `make startup` converts at 44.1 dB after a 100 us supply
+ramp at typical (commit 4464837).
 
-`bash .ci/run` on a fresh clone of commit ae08132, pinned to two cores
-(`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 58 min 19 s and
-reproduced every figure of the table: compensation_array ended in SIGNOFF
-PASS (DRC, LVS, the extracted Cc rows and its layout fault) and padprobe in
-SIGNOFF OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread`, the
-DAC's settling and tap rows and `quantizer_thresholds_mismatch` open in
-`signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
-`ota1_noise`. The whole of CI on eight cores, on a fresh clone of commit
-3247ffd (empty HOME, CI=true), exited 0 in 17 min 15 s with the same
-verdicts and figures. The commits after ae08132 change documentation, run
-records, the pending list, Makefile comments, the crossed-corner script and,
-in 7f204ac, put the channel trim into one routine that the channel runs and
-branch_resistance share; the decks they write are unchanged
-(branch_resistance and channel_water at typical give the same figures), so
-the two-core time stands. CI of 7f204ac on a fresh clone exited 0 in 16 min
-33 s on eight cores.
+`bash .ci/run` on a fresh clone of commit d82b01f, pinned to two cores
+(`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 57 min 10 s and gave
+every figure of the table: compensation_array ended in SIGNOFF PASS (DRC,
+LVS, the extracted Cc rows and its layout fault) and padprobe in SIGNOFF
+OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread` and the DAC's
+settling and tap rows open in `signoff/pending`, and the planted fault
+`ota1_narrow_pair` caught by `ota1_noise`.
 
-The output spectrum of `make tone` on a fresh clone of commit d479c90 is
-shown below (`channel_water`, typical, schematic blocks with the extracted
-split array, drawn by `scripts/tone_spectrum.py`, 6 minutes of one core).
-The tone's second harmonic near 10 MHz stands 8.6 dB over the median from 8
-to 12 MHz, which `no_tone_8_12` counts, against 20.3 dB with the previous
-array.
+The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
+is shown below (the deck that `make tone` runs, schematic blocks with the
+extracted split array, drawn by `scripts/tone_spectrum.py`). The tone's
+second harmonic near 10 MHz stands 9.7 dB over the median from 8 to 12 MHz,
+which `no_tone_8_12` counts.
 
 ![Output spectrum at typical](doc/figures/tone_spectrum_typical.png)
 
