@@ -59,7 +59,7 @@ XMkick       pbias   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 XMdetp       sense   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8     w=5     l=2     ad=1.45    as=1.45    pd=10.58   ps=10.58 $ 1.25x
 XMdetn       sense   nbias   nd      vss  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58 $ replica of XMn2
 XRd          nd      vss     vss  sky130_fd_pr__res_high_po_0p35 l=28
-XMlatch      sense   early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ about 10 uA, above the replica's 3 uA, far under XMdete's pull-down
+XMlatch      sense   early   vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42 $ about 10 uA by estimate, above the replica's 2.5 uA, far under XMdete's pull-down
 XMdetk       sense   kick    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMdete       sense   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
