@@ -109,7 +109,13 @@ every figure of the table: compensation_array ended in SIGNOFF PASS (DRC,
 LVS, the extracted Cc rows and its layout fault) and padprobe in SIGNOFF
 OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread` and the DAC's
 settling and tap rows open in `signoff/pending`, and the planted fault
-`ota1_narrow_pair` caught by `ota1_noise`.
+`ota1_narrow_pair` caught by `ota1_noise`. The whole of CI on eight cores,
+on a fresh clone of commit 498b968 beside the project (empty HOME,
+CI=true), exited 0 in 17 min 48 s with the same verdicts and figures. The
+commits between the two change the reset-release post (it prints the off
+current's size, listed as printed), the crossed-corner script and its
+tests, run records and documentation, and no deck or cell. The later
+commits change comments and documentation only.
 
 The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
 is shown below (the deck that `make tone` runs, schematic blocks with the
