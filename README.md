@@ -115,7 +115,10 @@ CI=true), exited 0 in 17 min 48 s with the same verdicts and figures. The
 commits between the two change the reset-release post (it prints the off
 current's size, listed as printed), the crossed-corner script and its
 tests, run records and documentation, and no deck or cell. The later
-commits change comments and documentation only.
+commits change comments and documentation only. CI of the last code
+commit, 6102f97, on a fresh clone beside the project (six cores,
+`taskset -c 2-7`, beside a two-core run) exited 0 in 21 min 1 s with the
+same verdicts and figures.
 
 The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
 is shown below (the deck that `make tone` runs, schematic blocks with the
