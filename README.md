@@ -118,7 +118,8 @@ tests, run records and documentation, and no deck or cell. The later
 commits change comments and documentation only. CI of the last code
 commit, 6102f97, on a fresh clone beside the project (six cores,
 `taskset -c 2-7`, beside a two-core run) exited 0 in 21 min 1 s with the
-same verdicts and figures.
+same verdicts and figures, and the same commit on two cores (`taskset -c
+0,1`, fresh clone, empty HOME) exited 0 in 55 min 21 s.
 
 The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
 is shown below (the deck that `make tone` runs, schematic blocks with the
