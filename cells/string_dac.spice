@@ -162,10 +162,12 @@ XMabp      y      prechargeb bq     vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l
 * Cf plus OTA1's input (about 0.1 pF) and the wire, so the fast charge split
 * is 1/2 like the resistive one and the resistors only hold the levels.
 * Rd1 and Rd2 || Rd3 are equal (step gain 1/2), and Rd2 : Rd3 = 1 : 2 puts
-* code n at vdd (1/2 + (n - 3.5)/36). Rf and Cf are res_high_po and MIM like
-* Rc and Cc, so Rc Cc / (2 tau_main) holds over temperature and supply after
-* the trim. The divider draws 2 uA, and its 67 kOhm with the 4.2 pF on vd
-* keep vmain's own noise near 4 nV/rtHz in band.
+* code n at vdd (1/2 + (n - 3.5)/36). Rf and Cf are res_high_po and MIM, but
+* the array's bit and bypass switches, which carry much of the branch's series
+* resistance, do not track them, so Rc Cc / (2 tau_main) holds only at the
+* supply and temperature at which the trim was taken. The divider draws 2 uA,
+* and its 67 kOhm with the 4.2 pF on vd keep vmain's own noise near 4 nV/rtHz
+* in band.
 XRd1a      vcomp  d1     vss    sky130_fd_pr__res_high_po_0p35 l=71.6    $ 67 kOhm unit, one instance a unit
 XRd1b      d1     vd     vss    sky130_fd_pr__res_high_po_0p35 l=71.6
 XRd2a      dtop   d2a    vss    sky130_fd_pr__res_high_po_0p35 l=71.6

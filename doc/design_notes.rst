@@ -229,8 +229,10 @@ divider (67 kOhm units, 2.13 pF across the upper leg) and filtered by 0.70
 kOhm into 2.0 pF, so that tau_main is about Rf Cf / 2 and OTA1's 0.1 to 0.3
 pF is a small part of it. ``dac_settle`` gives tau_main = 0.61 ns at
 fast_hot and 0.96 ns at slow_cold (schematic, Cs 2.0 pF, Cc trimmed). The
-filter is res_high_po and MIM like Rc and Cc, so the ratio of the two time
-constants holds over process and temperature at a fixed code. The string is
+filter is res_high_po and MIM, but the array's bit and bypass switches, which
+carry much of the branch's series resistance, do not track it, so the ratio
+of the two time constants holds only at the supply and temperature of the
+trim (section 4.3). The string is
 36 units at 25 uA, the vcomp buffer has a pfet_01v8_lvt pair and a class-AB
 output (81 to 97 Ohm at 5 MHz), and the DAC draws 86 to 117 uA. The static
 vmain steps are within 0.78 % of vdd/36 at every corner. Settling of a

@@ -514,3 +514,10 @@ against its budgets. The findings are listed in the following table.
      - Open. The datasheet states the transfer and the largest stable
        input at 3, 5 and 7 MHz.
      - None yet; listed with the model and the datasheet.
+   * - 43
+     - low
+     - The README's off_current row and trim, and the string DAC's
+       comment on Rc Cc / (2 tau_main), overstated what holds.
+     - They name the blocks held, the stopped clock, and the trim's
+       element, supply and temperature.
+     - None; documents only.

@@ -76,7 +76,7 @@ model is not built, so the model rows are not measured.
 | dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 1.47, 1.56, 0.58 | typical, 10 samples | schematic | met |
 | dac_start_error (project) | reset_release | -10 to 10 mV | 8.8 | fast_hot | schematic, array extracted | met |
 | ladder_start_error (project) | reset_release | -5 to 5 mV | -2.5 | fast_hot | schematic | met |
-| off_current (project) | reset_release | <= 1 uA | 0.53 | fast_hot | schematic, array extracted | met |
+| off_current (project): bias, first stage, DAC, array and ladder | reset_release | <= 1 uA | 0.53 | fast_hot | schematic, array extracted | met for these blocks, and the figure assumes the clock is stopped; the whole macro, whose quantizer has no power-down, misses it at fast_hot |
 | ready_hold, ready_hold_mismatch (project) | bias_startup | 0 falls | 0, 0 | all; typical, 10 samples | schematic | met |
 | en_glitch_hold (project) | bias_startup | >= 0.8 | 0.850 | fast_hot | schematic | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.927 | slow_cold | schematic | met |
@@ -89,19 +89,24 @@ model is not built, so the model rows are not measured.
 Every missed row and every part not built yet is in `signoff/pending` with
 its reason, and each missed row names its three recorded attempts in
 `doc/attempts`. The pending list also keeps the runs outside CI that miss a
-target of the design review: the overload recovery at slow_cold (105
-cycles against 64), the vcomp path's noise against its budget line, and
-the crossed corners at which the DAC and the branch miss their rows. The
-channel benches trim the array at each corner: Cc two codes under the code
-whose front-end residual is least, and Rc so that Rc Cc is twice vmain's
-time constant. The codes of each run are printed with its figures: Cc 35
-and Rc 4 for the water fit at typical, 31 and 1 at slow_cold, 40 and 4 at
-fast_hot. The tone's second harmonic is -32.0 dBc at typical, -24.5 dBc at
-slow_cold and -32.5 dBc at fast_hot (`hd2_dbc`). While the channel is not
-ready, precharge strings set the quantizer's references and vmain's
-divider, so the loop starts within range at every corner (design notes,
-section 7.5), and `make startup` converts at 44.1 dB after a 100 us supply
-ramp at typical (commit 4464837).
+target of the design review: the overload recovery at slow_cold (105 cycles
+against 64), the vcomp path's noise against its budget line, and the
+crossed corners at which the DAC and the branch miss their rows. It also
+lists the whole macro's current with en low, which the off_current row does
+not hold. The channel benches trim the array at each corner: Cc two codes
+under the code whose front-end residual is least, and Rc so that Rc Cc is
+twice vmain's time constant. A trim holds only for the element it was taken
+with and at the supply and temperature at which it was taken: the gel fit
+run on the water fit's codes makes the loop rail, and a code held from 27 C
+and 1.8 V converts at slow_cold, but below the code trimmed there. The
+codes of each run are printed with its figures: Cc 35 and Rc 4 for the
+water fit at typical, 31 and 1 at slow_cold, 40 and 4 at fast_hot. The
+tone's second harmonic is -32.0 dBc at typical, -24.5 dBc at slow_cold and
+-32.5 dBc at fast_hot (`hd2_dbc`). While the channel is not ready,
+precharge strings set the quantizer's references and vmain's divider, so
+the loop starts within range at every corner (design notes, section 7.5),
+and `make startup` converts at 44.1 dB after a 100 us supply ramp at
+typical (commit 4464837).
 
 `bash .ci/run` on a fresh clone of commit d82b01f, pinned to two cores
 (`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 57 min 10 s and gave
