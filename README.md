@@ -91,22 +91,20 @@ its reason, and each missed row names its three recorded attempts in
 `doc/attempts`. The pending list also keeps the runs outside CI that miss a
 target of the design review: the overload recovery at slow_cold (105 cycles
 against 64), the vcomp path's noise against its budget line, and the
-crossed corners at which the DAC and the branch miss their rows. It also
-lists the whole macro's current with en low, which the off_current row does
-not hold. The channel benches trim the array at each corner: Cc two codes
-under the code whose front-end residual is least, and Rc so that Rc Cc is
-twice vmain's time constant. A trim holds only for the element it was taken
-with and at the supply and temperature at which it was taken: the gel fit
-run on the water fit's codes makes the loop rail, and a code held from 27 C
-and 1.8 V converts at slow_cold, but below the code trimmed there. The
-codes of each run are printed with its figures: Cc 35 and Rc 4 for the
-water fit at typical, 31 and 1 at slow_cold, 40 and 4 at fast_hot. The
-tone's second harmonic is -32.0 dBc at typical, -24.5 dBc at slow_cold and
--32.5 dBc at fast_hot (`hd2_dbc`). While the channel is not ready,
-precharge strings set the quantizer's references and vmain's divider, so
-the loop starts within range at every corner (design notes, section 7.5),
-and `make startup` converts at 44.1 dB after a 100 us supply ramp at
-typical (commit 4464837).
+crossed corners at which the DAC and the branch miss their rows. The
+channel benches trim the array at each corner: Cc two codes under the code
+whose front-end residual is least, and Rc so that Rc Cc is twice vmain's
+time constant. A trim holds only for the element it was taken with and at
+the supply and temperature at which it was taken: the gel fit run on the
+water fit's codes makes the loop rail, and a code held from 27 C and 1.8 V
+converts at slow_cold, but below the code trimmed there. The codes of each
+run are printed with its figures: Cc 35 and Rc 4 for the water fit at
+typical, 31 and 1 at slow_cold, 40 and 4 at fast_hot. The tone's second
+harmonic is -32.0 dBc at typical, -24.5 dBc at slow_cold and -32.5 dBc at
+fast_hot (`hd2_dbc`). While the channel is not ready, precharge strings set
+the quantizer's references and vmain's divider, so the loop starts within
+range at every corner (design notes, section 7.5), and `make startup`
+converts at 44.1 dB after a 100 us supply ramp at typical (commit 4464837).
 
 `bash .ci/run` on a fresh clone of commit d82b01f, pinned to two cores
 (`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 57 min 10 s and gave
