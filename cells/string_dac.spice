@@ -142,7 +142,7 @@ XCtf       vdd    tailg  sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2    $ 0.25 pF
 XMtfb      btail  prechargeb tailg  vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
 
 * class-AB output, 28 uA at rest
-XMdn       vcomp  x      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ sinks 1 mA with x at 1 V, in triode at code 0
+XMdn       vcomp  x      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=14    l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58   $ x near the mirror's Vgs at code 0, so pair B keeps its drain headroom on the skewed corners
 XMup       vcomp  y      vdd    vdd   sky130_fd_pr__pfet_01v8      w=20    l=0.2  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ drive per gate charge; at 0.15 um its rest current doubled at fast_hot
 XCab       x      y      sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ 0.51 pF, ten times the pull-up gate
 XRab       y      bq     vss    sky130_fd_pr__res_high_po_0p35 l=430    $ 400 kOhm
@@ -208,7 +208,7 @@ XMq3b      q3s    precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=8     l
 XMrstp     prechargeb precharge  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 XMrstn     prechargeb precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 
-XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_2p85 l=4.92    $ 0.70 kOhm, tau_main 0.77 ns at typical
+XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_5p73 l=11.14   $ 0.70 kOhm, tau_main 0.77 ns at typical; 64 um2 so that its mismatch stays under Rc's
 XCf        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2.0 pF, swamps OTA1's 0.1 to 0.3 pF
 
 * ----------------------------------------------------------------------------

@@ -15,8 +15,9 @@ CONFIG = "corners/crossed.toml"
 RECORD = "doc/runs/crossed_corners.txt"
 RERUN_RECORD = "doc/runs/crossed_corners_rerun.txt"
 OUT = "build/crossed"
-BENCHES = ["ota1_loop", "ota1_noise", "ota2_loop", "comparator_offset",
-           "bias_startup", "cc_codes", "dac_settle", "reset_release", "branch_resistance"]
+BENCHES = ["ota1_loop", "ota1_noise", "ota2_loop", "comparator_offset", "quantizer_kick",
+           "quantizer_thresholds", "bias_startup", "cc_codes", "dac_settle", "reset_release",
+           "branch_resistance"]
 PARALLEL = 2
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -165,10 +165,11 @@ def test_crossed_rows_equal_the_signoff_rows():
     for row in copied:
         assert {key: row.get(key) for key in keys} == {key: reference[row["name"]].get(key) for key in keys}
 
-    # every row on these benches is copied
+    # every row on these benches is copied, but for a row that names its own
+    # corners (typical alone), which the crossed file cannot hold
     names = {row["name"] for row in copied}
     for row in signoff:
-        if row["figure"].rpartition(".")[0] in crossed.BENCHES:
+        if row["figure"].rpartition(".")[0] in crossed.BENCHES and "corners" not in row:
             assert row["name"] in names
 
 
