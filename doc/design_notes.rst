@@ -228,7 +228,7 @@ extracted array's extra lag on the Rc node then broke the cancellation
 divider (67 kOhm units, 2.13 pF across the upper leg) and filtered by 0.70
 kOhm into 2.0 pF, so that tau_main is about Rf Cf / 2 and OTA1's 0.1 to 0.3
 pF is a small part of it. ``dac_settle`` gives tau_main = 0.61 ns at
-fast_hot and 0.96 ns at slow_cold (schematic, Cs 2.0 pF, Cc trimmed). The
+fast_hot and 0.97 ns at slow_cold (schematic, Cs 2.0 pF, Cc trimmed). The
 filter is res_high_po and MIM, but the array's bit and bypass switches, which
 carry much of the branch's series resistance, do not track it, so the ratio
 of the two time constants holds only at the supply and temperature of the
@@ -298,6 +298,49 @@ A pull-up rest current of 16 uA raised ``dac_zout`` to 104 Ohm, so it stays
 at 28 uA. A 31 uA tail lengthened the 7-code step by about 5 ns, so it
 stays at 41 uA. With a 5 uA tail reference the DAC drew 119.8 uA at
 typical, so the reference is 2.5 uA (114.1 uA).
+
+3.15 Code 0 step on the skewed corners
+--------------------------------------
+
+At the crossed corners ``dac_step_main`` misses at fs_cold_1v62 (7.92 %)
+and fs_hot_1v98 (4.99 %), both on the step from code 0 to code 1. The
+vcomp buffer's operating point at code 0, fs_cold_1v62 (schematic
+string_dac alone, ``op``) shows the cause: the pull-down's gate x sits at
+0.708 V, 38 mV above the mirror's Vgs (0.670 V), so pair B runs in triode
+(|Vds| 0.134 V against a Vdsat of 0.163 V) and vcomp stands 11 mV above
+its tap. With fast pfets the pair's source falls, with slow nfets the
+mirror's and the pull-down's Vgs rise, and at 1.62 V the code 0 tap
+(0.139 vdd) leaves the pair about 0.17 V of drain headroom.
+
+The static steps of codes 0 to 7 were swept on operating points at 14
+process, supply and temperature points (the four process skews at 1.62 and
+1.98 V, 0 and 85 C, and the locked corners), for the pull-down's width and
+the mirror's width. The worst step of each:
+
+- pull-down 8 um, mirror 4.5 um (the design): 13.7 % at fs_hot_1v62, a
+  point outside ``corners/crossed.toml``, 7.9 % at fs_cold_1v62;
+- 11 um: 4.8 % at fs_cold_1v62; 12 um: 4.4 % at fast_hot_1v62; 14 um:
+  5.2 % at fast_hot_1v62, where x falls under the mirror's Vgs and the
+  error changes sign;
+- a wider mirror with a wider pull-down: 36 and 9 um 2.3 %, 44 and 11 um
+  2.3 %.
+
+Every width kept the locked corners within 1 %. The widths that meet the
+row everywhere slow the class-AB output: with 36 and 9 um the 7-code step
+with Cc at full scale settles in 19.2 and 22.8 ns at typical and fast_hot,
+with 44 and 11 um in 20.4 and 24.3 ns, against 11.4 and 13.4 ns, and the
+history error reaches 4 to 7 mV (``dac_settle``, schematic DAC with the
+extracted array). A 14 um pull-down alone was tried in the channel:
+``dac_settle`` gave 2.88 % at fs_cold_1v62 and 1.60 % at fs_hot_1v98, but
+5.25 % at fast_hot_1v62 (``doc/runs/crossed_corners.txt``, commit
+7a924a3), and ``channel_tone`` at fast_hot lost 2.0 to 2.5 dB on every
+element (water 42.36 against 44.83 dB, gel 34.52 against 36.90, Cs 1.2 pF
+42.20 against 44.09, Cs 3.0 pF 33.98 against 36.13) with
+``peak_8_12_db`` at 15.61 against 11.53 dB. The pull-down stays at 8 um,
+and the code 0 step at the skewed low-supply points is listed in
+``signoff/pending`` (``crossed_corners``). It is a limit of a pfet pair
+with a diode mirror over this range at 1.62 V; a mend needs a buffer
+whose input pair's drains do not sit at an nfet's Vgs.
 
 4. Whole channel
 ================
@@ -1589,10 +1632,8 @@ corners were last run (commit abca36c), so their benches and
 ``branch_resistance`` were run again at every crossing of
 ``corners/crossed.toml`` (``make crossed JOBS=6 BENCHES="bias_startup
 comparator_offset dac_settle reset_release branch_resistance"``, commit
-3313024, 50 runs, ``doc/runs/crossed_corners_rerun.txt``). Its title line
-was written as ``crossed_corners.txt`` by the script of that commit and was
-corrected to the file's own name when the script was fixed. The OTA and Cc
-benches keep their record of commit abca36c.
+3313024, 50 runs). The OTA and Cc benches kept their record of commit
+abca36c. Both records were replaced by the runs of section 8.14.
 
 The bias rows (``bias_startup``, ``ready_hold``, ``en_glitch_hold``),
 ``comparator_decision``, ``dac_zout``, ``ladder_start_error`` and
@@ -1615,3 +1656,75 @@ and the bench lists the figure as printed. The misses are:
 No block was mended for these crossings, and they are listed in
 ``signoff/pending`` (``crossed_corners``).
 
+
+8.13 Mismatch of the cancellation's two time constants
+------------------------------------------------------
+
+The production trim moves Rc with Cc by a fixed rule and does not measure
+the branch, so a mismatch between Rc Cc and twice vmain's time constant
+stays in the loop. ``cancellation`` reads both in place at 20 MHz: the
+array that carries the loop between vcomp and vg, with the first stage,
+the element at Cs 2.0 pF (motional branch open) and the integrator
+around it, at the typical trim for Cs 2.0 pF (Cc code 35, Rc code 4). It
+counts the current that reaches vg, so it reads Rc Cc / 2 tau_main as 1.001
+at typical where ``dac_settle``, which reads a copy of the array from its
+drive to an AC ground, gives 1.11. The row ``cancellation_mismatch`` holds
+three sigma of the ratio's error over 30 fixed-seed samples at typical
+within 3 %, which is 0.05 ns of the cancellation's timing and under half
+of one Rc step (100 Ohm in 787 Ohm).
+
+With the vmain filter resistor drawn as res_high_po_2p85 (4.92 um, 14
+um2) the row missed: 3.02 % (tau_main sigma 0.71 %, Rc 0.66 %, Cc 0.10
+%), with the 14 um pull-down of section 3.15. The same 0.70 kOhm as
+res_high_po_5p73, 11.14 um long (64 um2), gives 2.51 % with that
+pull-down and 2.59 % with the 8 um one, with tau_main's sigma at 0.39 %. What remains is the branch's
+series resistance: its 100 Ohm Rc units are 0.51 um long and its bit and
+bypass switches have no matched partner in vmain's path.
+
+8.14 Crossed corners with every block bench
+-------------------------------------------
+
+``quantizer_kick`` and ``quantizer_thresholds`` were not in the crossed
+set, so the quantizer's kick and thresholds had been judged at the locked
+corners only. They are now in ``corners/crossed.toml`` with their rows
+(the quantizer's power row names the typical corner alone and stays out),
+and every block bench with a nominal row was run at every crossing
+(``make crossed JOBS=5``, commit 7a924a3, 110 runs, none failed,
+``doc/runs/crossed_corners.txt``). That commit had the 14 um pull-down of
+section 3.15, so the benches that hold the string DAC were run again on
+the 8 um pull-down (``make crossed JOBS=6 BENCHES="dac_settle
+reset_release branch_resistance"``, commit 92e04a7, 30 runs, none failed,
+``doc/runs/crossed_corners_rerun.txt``).
+
+Met at every crossing: ``ota1_noise``, both OTA1 margins, ``ota2``'s
+margin, the Cc rows, ``comparator_decision`` (0.917 ns at worst,
+slow_cold_rc_low), ``quantizer_thresholds`` (3.86 mV at worst), the bias
+rows, ``dac_step_comp``, ``dac_zout``, ``ladder_start_error`` and
+``off_current``. Missed:
+
+- ``quantizer_kick`` at five crossings: 4.42 mV at fast_hot_rc_high, 4.12
+  at slow_hot_1v62, 3.20 at sf_hot_1v98, 3.17 at sf_cold_1v62 and 3.08 at
+  fs_hot_1v98, against 3 mV (0.23 to 1.85 mV at the locked corners). At
+  slow_hot_1v62, threshold 1, v2 falls 72 mV at the comparators' reset
+  edge, overshoots by 19 mV 2 ns later and is still 5 mV off its trend at
+  the next decision instant, 4 ns after the edge (the bench's record
+  ``kick1.txt``). The two worst crossings have high passives, under which
+  the comparators' 11 kOhm input resistors and the ladder are slower than
+  at the locked fast_hot. No change was made to the quantizer;
+- ``dac_step_main`` at fs_cold_1v62 (7.92 %) and fs_hot_1v98 (4.99 %), the
+  code 0 headroom of section 3.15;
+- ``dac_start_error`` at fast_cold_1v98 (12.2 mV against 10). ``ready``
+  rises there at 0.40 us, earliest of the crossings, and vd still moves
+  by tens of millivolts while the precharge copy's own nodes stand still.
+  With the element's motional branch made negligible (a scratch copy of the
+  bench's deck) the error is 6.5 mV against 12.4: the element, whose
+  motional branch rings at 5 MHz with 2 L / R = 0.34 us after vg is brought
+  up, drives current through vg's reset tie into vmain and the divider. The
+  rest is the first stage's own settling after its reset;
+- ``dac_tau_main`` just outside 0.6 to 1 ns at four crossings (0.592 to
+  1.011 ns), which the trim follows;
+- ``rc_level_spread`` at seven crossings (10.6 to 23.7 %), and the DAC's
+  settling and tap resistance at every crossing, as at the locked corners.
+
+No block was mended for the crossings, and they are listed in
+``signoff/pending`` (``crossed_corners``).

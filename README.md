@@ -67,10 +67,10 @@ model is not built, so the model rows are not measured.
 | tone_cs_high (project) | channel_tone | >= 34 dB | 39.4 | typical | schematic, array extracted | met |
 | no_tone_8_12 (project) | channel_tone | <= 12 dB | 17.4 | slow_cold | schematic, array extracted | missed at slow_cold (9.7 typical, 11.5 fast_hot) |
 | rc_level_spread (project) | branch_resistance | <= 10 % | 14.4 | slow_cold | schematic, array extracted | missed (13.2 typical, 9.9 fast_hot) |
-| dac_settle_main (project) | dac_settle | <= 6 ns | 14.6 | slow_cold | schematic, array extracted | missed |
+| dac_settle_main (project) | dac_settle | <= 6 ns | 14.5 | slow_cold | schematic, array extracted | missed |
 | dac_settle_comp (project) | dac_settle | <= 6 ns | 13.1 | fast_hot | schematic, array extracted | missed |
 | dac_step_main, dac_step_comp (project) | dac_settle | <= 3 % | 0.87, 0.08 | typical, slow_cold | schematic | met |
-| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.610 to 0.966 | fast_hot, slow_cold | schematic, array extracted | met |
+| dac_tau_main (project) | dac_settle | 0.6 to 1 ns | 0.610 to 0.969 | fast_hot, slow_cold | schematic, array extracted | met |
 | dac_zout (project) | dac_settle | <= 100 Ohm | 80.8 | fast_hot | schematic | met |
 | dac_tg_ron (project) | dac_settle | <= 1000 Ohm | 25 663 | slow_cold | schematic | missed |
 | dac mismatch rows (project) | dac_levels | <= 3 %, 3 %, 1 % | 1.47, 1.56, 0.58 | typical, 10 samples | schematic | met |
@@ -79,6 +79,7 @@ model is not built, so the model rows are not measured.
 | off_current (project): bias, first stage, DAC, array and ladder | reset_release | <= 1 uA | 0.53 | fast_hot | schematic, array extracted | met for these blocks, and the figure assumes the clock is stopped; the whole macro, whose quantizer has no power-down, misses it at fast_hot |
 | ready_hold, ready_hold_mismatch (project) | bias_startup | 0 falls | 0, 0 | all; typical, 10 samples | schematic | met |
 | en_glitch_hold (project) | bias_startup | >= 0.8 | 0.850 | fast_hot | schematic | met |
+| cancellation_mismatch (project) | cancellation | 3 sigma <= 3 % | 2.59 | typical, 30 samples | schematic, array extracted | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.927 | slow_cold | schematic | met |
 | comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
 | quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 15.9 | typical, 10 samples | schematic | met |
@@ -91,7 +92,8 @@ its reason, and each missed row names its three recorded attempts in
 `doc/attempts`. The pending list also keeps the runs outside CI that miss a
 target of the design review: the overload recovery at slow_cold (105 cycles
 against 64), the vcomp path's noise against its budget line, and the
-crossed corners at which the DAC and the branch miss their rows. The
+crossed corners at which the quantizer's kick, the DAC and the branch miss
+their rows. The
 channel benches trim the array at each corner: Cc two codes under the code
 whose front-end residual is least, and Rc so that Rc Cc is twice vmain's
 time constant. A trim holds only for the element it was taken with and at
