@@ -55,17 +55,17 @@ model is not built, so the model rows are not measured.
 | cc_monotonic | cc_codes | 1 | 1 | all | extracted | met |
 | cc_span_low | cc_codes | <= 1.2 pF | 0.068 | slow_cold | extracted | met |
 | cc_span_high | cc_codes | >= 3.0 pF | 3.59 | fast_hot | extracted | met |
-| tone_typical | channel_tone | >= 40 dB | 41.6 | typical | schematic, array extracted | met |
-| tone_corners | channel_tone | >= 34 dB | 37.4 | slow_cold | schematic, array extracted | met (41.6 typical, 44.8 fast_hot) |
+| tone_typical | channel_tone | >= 40 dB | 45.5 | typical | schematic, array extracted | met |
+| tone_corners | channel_tone | >= 34 dB | 40.9 | slow_cold | schematic, array extracted | met (45.5 typical, 44.8 fast_hot) |
 | tone_gain | channel_tone | -3 to +1 dB | -0.67 to -0.20 | fast_hot, slow_cold | schematic, array extracted | met |
-| power | channel_tone | <= 1.2 mW | 1.140 | typical | schematic, array extracted | met |
+| power | channel_tone | <= 1.2 mW | 1.138 | typical | schematic, array extracted | met |
 | dynamic_range, dynamic_range_gel | model_dr | >= 46 dB | | | model | not built |
 | trim_accuracy | trim_model | <= 1 LSB | | | model | not built |
 | model_agreement | model_agreement | <= 3 dB | | | model | not built |
-| tone_gel (project) | channel_tone | >= 34 dB | 43.2 | typical | schematic, array extracted | met |
-| tone_cs_low (project) | channel_tone | >= 34 dB | 46.0 | typical | schematic, array extracted | met |
-| tone_cs_high (project) | channel_tone | >= 34 dB | 39.4 | typical | schematic, array extracted | met |
-| no_tone_8_12 (project) | channel_tone | <= 12 dB | 17.4 | slow_cold | schematic, array extracted | missed at slow_cold (9.7 typical, 11.5 fast_hot) |
+| tone_gel (project) | channel_tone | >= 34 dB | 41.4 | typical | schematic, array extracted | met |
+| tone_cs_low (project) | channel_tone | >= 34 dB | 46.4 | typical | schematic, array extracted | met |
+| tone_cs_high (project) | channel_tone | >= 34 dB | 41.2 | typical | schematic, array extracted | met |
+| no_tone_8_12 (project) | channel_tone | <= 12 dB | 18.9 | slow_cold | schematic, array extracted | missed at slow_cold (11.3 typical, 10.2 fast_hot) |
 | rc_level_spread (project) | branch_resistance | <= 10 % | 14.4 | slow_cold | schematic, array extracted | missed (13.2 typical, 9.9 fast_hot) |
 | dac_settle_main (project) | dac_settle | <= 6 ns | 14.5 | slow_cold | schematic, array extracted | missed |
 | dac_settle_comp (project) | dac_settle | <= 6 ns | 13.1 | fast_hot | schematic, array extracted | missed |
@@ -102,29 +102,21 @@ water fit's codes makes the loop rail, and a code held from 27 C and 1.8 V
 converts at slow_cold, but below the code trimmed there. The codes of each
 run are printed with its figures: Cc 35 and Rc 4 for the water fit at
 typical, 31 and 1 at slow_cold, 40 and 4 at fast_hot. The tone's second
-harmonic is -32.0 dBc at typical, -24.5 dBc at slow_cold and -32.5 dBc at
+harmonic is -29.7 dBc at typical, -24.1 dBc at slow_cold and -32.0 dBc at
 fast_hot (`hd2_dbc`). While the channel is not ready, precharge strings set
 the quantizer's references and vmain's divider, so the loop starts within
 range at every corner (design notes, section 7.5), and `make startup`
 converts at 44.1 dB after a 100 us supply ramp at typical (commit 4464837).
 
-`bash .ci/run` on a fresh clone of commit d82b01f, pinned to two cores
-(`taskset -c 0,1`, empty HOME, CI=true), exited 0 in 57 min 10 s and gave
-every figure of the table: compensation_array ended in SIGNOFF PASS (DRC,
-LVS, the extracted Cc rows and its layout fault) and padprobe in SIGNOFF
-OPEN, with the model rows, `no_tone_8_12`, `rc_level_spread` and the DAC's
-settling and tap rows open in `signoff/pending`, and the planted fault
-`ota1_narrow_pair` caught by `ota1_noise`. The whole of CI on eight cores,
-on a fresh clone of commit 498b968 beside the project (empty HOME,
-CI=true), exited 0 in 17 min 48 s with the same verdicts and figures. The
-commits between the two change the reset-release post (it prints the off
-current's size, listed as printed), the crossed-corner script and its
-tests, run records and documentation, and no deck or cell. The later
-commits change comments and documentation only. CI of the last code
-commit, 6102f97, on a fresh clone beside the project (six cores,
-`taskset -c 2-7`, beside a two-core run) exited 0 in 21 min 1 s with the
-same verdicts and figures, and the same commit on two cores (`taskset -c
-0,1`, fresh clone, empty HOME) exited 0 in 55 min 21 s.
+`bash .ci/run` on a fresh clone of commit 418cbc5 beside the project,
+pinned to two cores (`taskset -c 0,1`, empty HOME, CI=true), exited 0 in
+52 min 32 s and gave every figure of the table: compensation_array ended
+in SIGNOFF PASS (DRC, LVS, the extracted Cc rows and its layout fault)
+and padprobe in SIGNOFF OPEN (39 of 48 rows), with the model rows,
+`no_tone_8_12`, `rc_level_spread` and the DAC's settling and tap rows open
+in `signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
+`ota1_noise`. The commits after it change documentation and the pending
+list's words only.
 
 The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
 is shown below (the deck that `make tone` runs, schematic blocks with the
