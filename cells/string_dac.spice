@@ -142,7 +142,7 @@ XCtf       vdd    tailg  sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2    $ 0.25 pF
 XMtfb      btail  prechargeb tailg  vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  
 
 * class-AB output, 28 uA at rest
-XMdn       vcomp  x      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ sinks 1 mA with x at 1 V, in triode at code 0; wider trades the skewed corners' code 0 step against fast_hot's settling (design notes 3.15)
+XMdn       vcomp  x      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ sinks 1 mA with x at 1 V, in triode at code 0; 14 um mended the code 0 step at the fs corners but cost the channel 2 dB at fast_hot (design notes 3.15)
 XMup       vcomp  y      vdd    vdd   sky130_fd_pr__pfet_01v8      w=20    l=0.2  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ drive per gate charge; at 0.15 um its rest current doubled at fast_hot
 XCab       x      y      sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ 0.51 pF, ten times the pull-up gate
 XRab       y      bq     vss    sky130_fd_pr__res_high_po_0p35 l=430    $ 400 kOhm
