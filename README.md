@@ -115,8 +115,8 @@ in SIGNOFF PASS (DRC, LVS, the extracted Cc rows and its layout fault)
 and padprobe in SIGNOFF OPEN (39 of 48 rows), with the model rows,
 `no_tone_8_12`, `rc_level_spread` and the DAC's settling and tap rows open
 in `signoff/pending`, and the planted fault `ota1_narrow_pair` caught by
-`ota1_noise`. The commits after it change documentation and the pending
-list's words only.
+`ota1_noise`. The commits after it change documentation, comments and the
+pending list's words only.
 
 The output spectrum of CI's `channel_tone` run at typical on commit d82b01f
 is shown below (the deck that `make tone` runs, schematic blocks with the
