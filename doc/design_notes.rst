@@ -336,7 +336,11 @@ extracted array). A 14 um pull-down alone was tried in the channel:
 7a924a3), and ``channel_tone`` at fast_hot lost 2.0 to 2.5 dB on every
 element (water 42.36 against 44.83 dB, gel 34.52 against 36.90, Cs 1.2 pF
 42.20 against 44.09, Cs 3.0 pF 33.98 against 36.13) with
-``peak_8_12_db`` at 15.61 against 11.53 dB. The pull-down stays at 8 um,
+``peak_8_12_db`` at 15.61 against 11.53 dB, the second figure of each pair
+from commit 8aa7156 with the 8 um pull-down and the earlier vmain filter
+resistor. With the 8 um pull-down and the filter resistor of section 8.13
+the water fit gives 44.75 dB there, so the loss is the pull-down's. The
+pull-down stays at 8 um,
 and the code 0 step at the skewed low-supply points is listed in
 ``signoff/pending`` (``crossed_corners``). It is a limit of a pfet pair
 with a diode mirror over this range at 1.62 V; a mend needs a buffer
