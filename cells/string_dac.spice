@@ -208,7 +208,7 @@ XMq3b      q3s    precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=8     l
 XMrstp     prechargeb precharge  vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 XMrstn     prechargeb precharge  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 
-XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_5p73 l=11.14   $ 0.70 kOhm, tau_main 0.77 ns at typical; 64 um2 so that its mismatch stays under Rc's
+XRf        vd     vmain  vss    sky130_fd_pr__res_high_po_5p73 l=11.14   $ 0.70 kOhm, tau_main 0.77 ns at typical; 64 um2 for the mismatch of tau_main against Rc Cc (design notes 8.13)
 XCf        vmain  vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2.0 pF, swamps OTA1's 0.1 to 0.3 pF
 
 * ----------------------------------------------------------------------------

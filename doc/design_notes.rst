@@ -1666,24 +1666,29 @@ No block was mended for these crossings, and they are listed in
 
 The production trim moves Rc with Cc by a fixed rule and does not measure
 the branch, so a mismatch between Rc Cc and twice vmain's time constant
-stays in the loop. ``cancellation`` reads both in place at 20 MHz: the
-array that carries the loop between vcomp and vg, with the first stage,
-the element at Cs 2.0 pF (motional branch open) and the integrator
-around it, at the typical trim for Cs 2.0 pF (Cc code 35, Rc code 4). It
-counts the current that reaches vg, so it reads Rc Cc / 2 tau_main as 1.001
-at typical where ``dac_settle``, which reads a copy of the array from its
-drive to an AC ground, gives 1.11. The row ``cancellation_mismatch`` holds
-three sigma of the ratio's error over 30 fixed-seed samples at typical
-within 3 %, which is 0.05 ns of the cancellation's timing and under half
-of one Rc step (100 Ohm in 787 Ohm).
+stays in the loop. ``cancellation`` reads both as the channel's trim reads
+them (``benches/channel.py``): Rc Cc as the cancellation product of the
+array's forward and reverse admittances, tau_main on the front-end copy,
+with Cc and Rc held at the typical trim for Cs 2.0 pF (codes 35 and 4). At
+typical the product is 1.5865 ns against 2 tau_main = 1.552 ns, 2.2 %
+long, the trim's rounding at those codes. The row
+``cancellation_mismatch`` holds the spread over 30 fixed-seed samples at
+typical, sigma within 1 %: 3 % at three sigma is 0.05 ns of the
+cancellation's timing, under half of one Rc step (100 Ohm in 787 Ohm). The
+sign-off command's 3sigma statistic adds the mean, which here is the
+rounding and not mismatch, so the row takes sigma.
 
-With the vmain filter resistor drawn as res_high_po_2p85 (4.92 um, 14
-um2) the row missed: 3.02 % (tau_main sigma 0.71 %, Rc 0.66 %, Cc 0.10
-%), with the 14 um pull-down of section 3.15. The same 0.70 kOhm as
-res_high_po_5p73, 11.14 um long (64 um2), gives 2.51 % with that
-pull-down and 2.59 % with the 8 um one, with tau_main's sigma at 0.39 %. What remains is the branch's
-series resistance: its 100 Ohm Rc units are 0.51 um long and its bit and
-bypass switches have no matched partner in vmain's path.
+With the vmain filter resistor drawn as res_high_po_2p85 (4.92 um, 14 um2)
+the spread is 0.98 % (tau_main's sigma 0.76 %, the product's 0.49 %), at
+the edge of the row. The same 0.70 kOhm as res_high_po_5p73, 11.14 um long
+(64 um2), gives 0.76 %, with tau_main's sigma at 0.49 %. The rest comes
+in equal parts from the branch, whose 100 Ohm Rc units are 0.51 um long
+and whose bit and bypass switches have no matched partner in vmain's path.
+
+A first version of the bench read the branch in place, as a series R and C
+from vcomp - vg over the current into vg, at 20 MHz. That reading is not
+the trim's (it gave a ratio of 1.001 at typical where the trim's product
+gives 1.022), so the bench now uses the trim's own routines.
 
 8.14 Crossed corners with every block bench
 -------------------------------------------

@@ -79,7 +79,7 @@ model is not built, so the model rows are not measured.
 | off_current (project): bias, first stage, DAC, array and ladder | reset_release | <= 1 uA | 0.53 | fast_hot | schematic, array extracted | met for these blocks, and the figure assumes the clock is stopped; the whole macro, whose quantizer has no power-down, misses it at fast_hot |
 | ready_hold, ready_hold_mismatch (project) | bias_startup | 0 falls | 0, 0 | all; typical, 10 samples | schematic | met |
 | en_glitch_hold (project) | bias_startup | >= 0.8 | 0.850 | fast_hot | schematic | met |
-| cancellation_mismatch (project) | cancellation | 3 sigma <= 3 % | 2.59 | typical, 30 samples | schematic, array extracted | met |
+| cancellation_mismatch (project) | cancellation | sigma <= 1 % | 0.758 | typical, 30 samples | schematic, array extracted | met |
 | comparator_decision (project) | comparator_offset | <= 1 ns | 0.927 | slow_cold | schematic | met |
 | comparator_offset_n (project) | comparator_offset | sigma <= 12 mV | 5.57 | typical, 30 samples | schematic | met |
 | quantizer_thresholds_mismatch (project) | quantizer_thresholds | <= 20 mV | 15.9 | typical, 10 samples | schematic | met |
