@@ -108,9 +108,9 @@ the quantizer's references and vmain's divider, so the loop starts within
 range at every corner (design notes, section 7.5), and `make startup`
 converts at 44.1 dB after a 100 us supply ramp at typical (commit 4464837).
 
-`bash .ci/run` on a fresh clone of commit 418cbc5 beside the project,
+`bash .ci/run` on a fresh clone of commit 71ab12b beside the project,
 pinned to two cores (`taskset -c 0,1`, empty HOME, CI=true), exited 0 in
-52 min 32 s and gave every figure of the table: compensation_array ended
+53 min 31 s and gave every figure of the table: compensation_array ended
 in SIGNOFF PASS (DRC, LVS, the extracted Cc rows and its layout fault)
 and padprobe in SIGNOFF OPEN (39 of 48 rows), with the model rows,
 `no_tone_8_12`, `rc_level_spread` and the DAC's settling and tap rows open
